@@ -1,10 +1,13 @@
 `timescale 1ns / 1ps
 
 // Power-up offset calibration of the asstrim OTA. Once reset is released, we
-// let the core settle, hold VG on its capacitor and run a 5-bit successive
-// approximation on the trim DAC from the StrongARM latch decisions, then give
-// the loop back and raise ready after it has recovered. Reset acts at once,
-// without the clock, whenever rst_n or en is low, and pd follows it.
+// let the core settle and then run a 5-bit successive approximation on the
+// trim DAC. Each trial first runs the loop closed at its own code, so the
+// first stage starts from that code's balance, and is then decided open with
+// the OTA inputs shorted, by the StrongARM latch against the sampled VG. The
+// final code is applied in closed loop, and ready rises once the loop has
+// recovered. Reset acts at once, without the clock, whenever rst_n or en is
+// low, and pd follows it.
 module asstrim_ctrl (
   input  logic       clk,
   input  logic       rst_n,
@@ -19,26 +22,26 @@ module asstrim_ctrl (
 );
 
   // Last count of each timed state, one less than its length in cycles
-  localparam logic [4:0] SETTLE_LAST   = 5'd31;
-  localparam logic [4:0] HOLD_LAST     = 5'd3;
-  localparam logic [4:0] BIT_LAST      = 5'd7;
-  localparam logic [4:0] RELEASE_LAST  = 5'd3;
-  localparam logic [4:0] RESETTLE_LAST = 5'd31;
+  localparam logic [6:0] SETTLE_LAST   = 7'd63;
+  localparam logic [6:0] TRIAL_LAST    = 7'd15;
+  localparam logic [6:0] RESETTLE_LAST = 7'd15;
 
-  // Search bit timing, as the count of the cycle that each action ends. The
-  // trial bit is set as count is cleared, so the strobe starts 4 cycles later.
-  localparam logic [4:0] STROBE_START = 5'd3;
-  localparam logic [4:0] STROBE_END   = 5'd4;
-  localparam logic [4:0] DECIDE       = 5'd6;
+  // Trial timing, as the count of the cycle that each action ends. The two
+  // cycles before APPLY run at the previous trial's code while its decision
+  // comes through the synchroniser; then that decision and this trial's bit
+  // are applied together. The loop opens for the last four cycles and the
+  // latch is strobed in the last one, after 600 ns of open loop.
+  localparam logic [6:0] APPLY        = 7'd1;
+  localparam logic [6:0] OPEN_START   = 7'd11;
+  localparam logic [6:0] STROBE_START = 7'd14;
 
   typedef enum logic [2:0] {
     RESET    = 3'd0,
     SETTLE   = 3'd1,
-    HOLD     = 3'd2,
-    SEARCH   = 3'd3,
-    RELEASE  = 3'd4,
-    RESETTLE = 3'd5,
-    READY    = 3'd6
+    SEARCH   = 3'd2,
+    RELEASE  = 3'd3,
+    RESETTLE = 3'd4,
+    READY    = 3'd5
   } state_t;
 
   logic       pin_rst_n;
@@ -46,7 +49,8 @@ module asstrim_ctrl (
   logic       run_n;
 
   state_t     state;
-  logic [4:0] count;
+  logic [6:0] count;
+  logic [4:0] decided;
   logic [4:0] trial;
   logic [1:0] cmp_sync;
   logic       cal_reg;
@@ -74,18 +78,21 @@ module asstrim_ctrl (
       cmp_sync <= {cmp_sync[0], cmp};
 
   // Sequencer
+  // decided holds the bit whose decision is still on its way through the
+  // synchroniser; it is cleared from trim if the latch found the code high.
   always_ff @(posedge clk or posedge run_n)
     if (run_n) begin
       state     <= RESET;
       count     <= '0;
       trial     <= 5'b10000;
+      decided   <= '0;
       trim_reg  <= 5'd16;
       cal_reg   <= 1'b0;
       srch_reg  <= 1'b0;
       lclk_reg  <= 1'b0;
       ready_reg <= 1'b0;
     end else begin
-      count <= count + 5'd1;
+      count <= count + 7'd1;
 
       case (state)
         RESET: begin
@@ -95,45 +102,41 @@ module asstrim_ctrl (
 
         SETTLE:
           if (count == SETTLE_LAST) begin
-            state   <= HOLD;
-            count   <= '0;
-            cal_reg <= 1'b1;
-          end
-
-        HOLD:
-          if (count == HOLD_LAST) begin
-            state    <= SEARCH;
-            count    <= '0;
-            srch_reg <= 1'b1;
-            trim_reg <= trim_reg | trial;
+            state <= SEARCH;
+            count <= '0;
           end
 
         SEARCH: begin
+          // A set latch output means the trial code is above the balance point
+          if (count == APPLY) begin
+            trim_reg <= (cmp_sync[1] ? trim_reg & ~decided : trim_reg) | trial;
+            decided  <= trial;
+          end
+
+          if (count == OPEN_START) begin
+            cal_reg  <= 1'b1;
+            srch_reg <= 1'b1;
+          end
           if (count == STROBE_START)
             lclk_reg <= 1'b1;
-          if (count == STROBE_END)
-            lclk_reg <= 1'b0;
 
-          // A set latch output means the trial code is above the balance point
-          if (count == DECIDE && cmp_sync[1])
-            trim_reg <= trim_reg & ~trial;
-
-          if (count == BIT_LAST) begin
+          if (count == TRIAL_LAST) begin
             count    <= '0;
+            cal_reg  <= 1'b0;
+            srch_reg <= 1'b0;
+            lclk_reg <= 1'b0;
             trial    <= trial >> 1;
-            trim_reg <= trim_reg | (trial >> 1);
-            if (trial[0]) begin
-              state    <= RELEASE;
-              cal_reg  <= 1'b0;
-              srch_reg <= 1'b0;
-            end
+            if (trial[0])
+              state <= RELEASE;
           end
         end
 
         RELEASE:
-          if (count == RELEASE_LAST) begin
-            state <= RESETTLE;
-            count <= '0;
+          if (count == APPLY) begin
+            state    <= RESETTLE;
+            count    <= '0;
+            trim_reg <= cmp_sync[1] ? trim_reg & ~decided : trim_reg;
+            decided  <= '0;
           end
 
         RESETTLE:

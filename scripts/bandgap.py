@@ -71,3 +71,11 @@ def box_ppm(celsius, volts):
     if mean <= 0:
         raise FitError("VREF: its mean must be positive")
     return float(vref.max() - vref.min()) / (mean * span) * 1e6
+
+
+def bow_mv(celsius, volts):
+    """Peak-to-peak residue of VREF after its best straight line over temperature, in mV: what a slope trim leaves."""
+    kelvin, vref = _check_series(celsius, volts, "VREF")
+    slope, offset = np.polyfit(kelvin, vref, 1)
+    residue = vref - (slope * kelvin + offset)
+    return float(residue.max() - residue.min()) * 1e3

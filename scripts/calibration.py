@@ -5,22 +5,25 @@ Both decks hold the same analog instances in the same order, so a mismatch sampl
 
 import os
 import re
+from collections import namedtuple
 
 import decks
 import spice
+import waveform
 
 ANALOG = ("xanalog vdd 0 vref vg vg cmp pd cal srch lclk rdy t0 t1 t2 t3 t4 ready trim0 trim1 trim2 trim3 trim4 "
           "asstrim_analog")
 LOAD = "xadc 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6"
 RELEASE = 2e-6
-STOP = 26e-6
+STOP = 40e-6
+GUARD = 10e-9
 
 
-def _top():
+def top():
     return decks.top_level(decks.folder())
 
 
-def _edit(text, cell, pattern, replacement, what):
+def edit(text, cell, pattern, replacement, what):
     """The netlist with pattern replaced inside one subcircuit; a pattern that matches nothing is an error."""
     part = re.search(rf"(?ims)^\.subckt {cell}\b.*?^\.ends\b[^\n]*", text)
     if not part:
@@ -31,32 +34,36 @@ def _edit(text, cell, pattern, replacement, what):
     return text.replace(part[0], body)
 
 
-def _cells(offset_mv, open_r3):
+def cells(offset_mv, open_r3):
     """The sign-off netlist, with an offset forced on the OTA's input pair, or R3 taken out of the core."""
     text = decks.cells()
     if offset_mv:
         # The offset sits between the pair's + gates and the node that the input short drives, so the
         # search sees it as the OTA's own offset.
-        text = _edit(text, "ota", r"(?im)^(xmpa\d+ +\S+) +gp +", r"\1 gp_forced ", "force an offset")
-        text = _edit(text, "ota", r"(?im)^(\.ends\b)", f"vforced gp_forced gp {offset_mv * 1e-3:g}\n\\1", "force an offset")
+        text = edit(text, "ota", r"(?im)^(xmpa\d+ +\S+) +gp +", r"\1 gp_forced ", "force an offset")
+        text = edit(text, "ota", r"(?im)^(\.ends\b)", f"vforced gp_forced gp {offset_mv * 1e-3:g}\n\\1", "force an offset")
     if open_r3:
-        text = _edit(text, "core", r"(?im)^(x\S*r3\S*\s.*sky130_fd_pr__res_xhigh_po.*)$", r"* \1 (open)", "open R3")
+        text = edit(text, "core", r"(?im)^(x\S*r3\S*\s.*sky130_fd_pr__res_xhigh_po.*)$", r"* \1 (open)", "open R3")
     return text
 
 
+Search = namedtuple("Search", "code droop_mv log")
+
+
 def search(offset_mv=0.0, open_r3=False):
-    """(code, log) of the co-simulated calibration from power-up at the corner."""
+    """The co-simulated calibration from power-up at the corner: its code, VG's worst droop in a hold, and the log."""
     deck = "\n".join([
-        "* trim search at the corner", decks.header(), _cells(offset_mv, open_r3), _top(), ANALOG, LOAD,
+        "* trim search at the corner", decks.header(), cells(offset_mv, open_r3), top(), ANALOG, LOAD,
         "xctrl vdd 0 clk en rst_n cmp pd cal srch lclk rdy t0 t1 t2 t3 t4 ctrl",
         "vsupply vdd 0 pwl(0 0 1u {vdd})",
         f"vreset rstsrc 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 10e-9:g} {{vdd}})", "rreset rstsrc rst_n 200",
         "ren vdd en 10k",
         "vclock clksrc 0 pulse(0 {vdd} 37n 2n 2n 98n 200n)", "rclock clksrc clk 200",
         f".tran 10n {STOP:g}",
-        ".control", "save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(ready) v(vref)", "run",
+        ".control", "save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(ready) v(vref) v(vg) v(cal)", "run",
         *(f"meas tran level{bit} find v(trim{bit}) at={STOP - 20e-9:g}" for bit in range(5)),
         f"meas tran ready_level find v(ready) at={STOP - 20e-9:g}",
+        "wrdata search.dat v(vg) v(cal)",
         ".endc", ".end"])
     log = decks.run(deck, "search")
     found = decks.values(log)
@@ -66,50 +73,139 @@ def search(offset_mv=0.0, open_r3=False):
         raise spice.SpiceError(f"the search printed no {', '.join(missing)}")
     if found["ready_level"] < vdd / 2:
         raise spice.SpiceError(f"ready was still low at {STOP * 1e6:g} us, so the search did not finish")
-    return sum(1 << bit for bit in range(5) if found[f"level{bit}"] > vdd / 2), log
+    columns = spice.read_table(decks.folder() / "search.dat")
+    droop = waveform.hold_droop(columns[0], columns[1], columns[3], vdd / 2, GUARD)
+    if droop is None:
+        raise spice.SpiceError("the search run holds no complete hold of VG")
+    code = sum(1 << bit for bit in range(5) if found[f"level{bit}"] > vdd / 2)
+    return Search(code, droop * 1e3, log)
 
 
 NODESET = (".nodeset v(xanalog.vrefc)=1.15 v(vref)=1.15 v(xanalog.f)=1.15 v(xanalog.a)=0.73 v(xanalog.b)=0.73 "
            "v(xanalog.y)=0.73 v(vg)={vdd-1.3}")
 CELSIUS = list(range(-40, 90, 5))
 PLAUSIBLE = (0.9, 1.5)
+# The middle of R_filt, where a false point of res_xhigh_po shows first
+FILTER_MIDDLE = "v(xanalog.xfilter.rf7)"
+# A temperature whose operating point lands on a false point is solved again this far away
+NUDGES = (0.01, -0.01)
+
+Held = namedtuple("Held", "vref input_mv curve nudged")
 
 
 def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
-    """{code: (VREF at the corner, [(temperature, VREF)] or None)} with each code held in the ready state.
+    """{code: Held} with each code held in the ready state: VREF and V(B) - V(A) at the corner, the sweep, and
+    how many of its points had to be nudged.
 
-    Each temperature gets an operating point of its own, from the same node set. A .dc sweep of
-    temperature accepted false points of res_xhigh_po on the way and stalled in gmin stepping.
+    res_xhigh_po lets Newton's method wander to kilovolts inside R_filt, where the kit's voltage coefficient
+    makes the body negative, and accept that as converged, since vref is a node with no DC path beyond the
+    filter. Every method of ngspice's tried (gmin, source stepping, tighter tolerances, a .dc continuation in
+    temperature) lands on the same point at the same temperature, while 0.01 K away the true point is found.
+    So each code is first solved at the corner from the partial node set, each temperature of the sweep then
+    from every node of that first solution, and a point that is still false is solved again 0.01 K away.
     """
+    corner = float(os.environ["SIGNOFF_TEMP"])
     results = {}
     for code in codes:
-        first, loop = [], []
-        if sweep:
-            # The loop's vectors are made before any analysis, so that they stay visible from every plot.
-            first = [f"let temps = vector({len(CELSIUS)})*5 - 40", "let celsius = 0", "let now = 0", "let k = 0"]
-            loop = [f"while k < {len(CELSIUS)}", "let celsius = temps[k]", "option temp = $&celsius", "op",
-                    "let now = v(vref)", "echo sweep_point $&celsius $&now", "let k = k + 1", "end"]
-        deck = "\n".join([
-            f"* VREF with code {code} held", decks.header(), _cells(offset_mv, open_r3), _top(),
-            decks.bench_file("idle_logic.sp"), ANALOG, LOAD,
-            f"xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
-            "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f", ".option reltol=1e-5 vntol=1e-8", NODESET,
-            ".control", *first, "op", "print v(vref)", *loop, ".endc", ".end"])
-        log = decks.run(deck, f"held{code}")
-        match = re.search(r"(?m)^v\(vref\)\s*=\s*(\S+)", log)
-        if not match:
-            raise spice.SpiceError(f"the run with code {code} printed no VREF")
-        curve = _curve(code, log) if sweep else None
-        results[code] = (float(match[1]), curve)
+        body = [decks.header(), cells(offset_mv, open_r3), top(), decks.bench_file("idle_logic.sp"), ANALOG, LOAD,
+                f"xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
+                "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f", ".option reltol=1e-5 vntol=1e-8"]
+        log = None
+        for nudge in (0.0, *NUDGES):
+            setting = [f"option temp = {corner + nudge:g}"] if nudge else []
+            deck = "\n".join([f"* VREF with code {code} held", *body, NODESET, ".control", *setting, "op",
+                              "let vref_v = v(vref)", f"let middle = {FILTER_MIDDLE}",
+                              "let input_mv = (v(xanalog.b) - v(xanalog.a))*1e3", "print vref_v middle input_mv",
+                              "print all", ".endc", ".end"])
+            log = decks.run(deck, f"held{code}")
+            found = decks.values(log)
+            if "vref_v" not in found or "input_mv" not in found or "middle" not in found:
+                raise spice.SpiceError(f"the run with code {code} printed no VREF, filter node or input difference")
+            if _sound(found["vref_v"], found["middle"]):
+                break
+        else:
+            raise spice.SpiceError(f"the run with code {code} gave VREF = {found['vref_v']:.4g} V, a false or off "
+                                   "operating point, at the corner and 0.01 K either side")
+        curve, nudged = _sweep(code, body, _node_set(log)) if sweep else (None, 0)
+        results[code] = Held(found["vref_v"], found["input_mv"], curve, nudged)
     return results
 
 
-def _curve(code, log):
-    curve = [(float(celsius), float(volts)) for celsius, volts in re.findall(r"(?m)^sweep_point (\S+) (\S+)\s*$", log)]
-    if [round(celsius) for celsius, _ in curve] != CELSIUS:
-        raise spice.SpiceError(f"the sweep with code {code} gave {len(curve)} points, not the {len(CELSIUS)} asked for")
-    wrong = [(celsius, volts) for celsius, volts in curve if not PLAUSIBLE[0] < volts < PLAUSIBLE[1]]
+def _sound(vref, middle):
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    return PLAUSIBLE[0] < vref < PLAUSIBLE[1] and -0.1 < middle < vdd + 0.1
+
+
+def _node_set(log):
+    """A .nodeset line of every node voltage that an operating point's 'print all' gave."""
+    nodes = re.findall(r"(?m)^([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log.split("print all", 1)[-1])
+    nodes = [(name, value) for name, value in nodes if name not in {"vref_v", "middle", "input_mv"}]
+    if len(nodes) < 50:
+        raise spice.SpiceError(f"the operating point printed only {len(nodes)} node voltages")
+    return ".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes)
+
+
+def _sweep(code, body, node_set):
+    """([(temperature, VREF)] from -40 to 85 C, points nudged), one operating point each from the full node set."""
+    points = _solve(code, body, node_set, {celsius: celsius for celsius in CELSIUS})
+    nudged = 0
+    for nudge in NUDGES:
+        wrong = [celsius for celsius, (vref, middle) in points.items() if not _sound(vref, middle)]
+        if not wrong:
+            break
+        nudged += len(wrong)
+        points.update(_solve(code, body, node_set, {celsius: celsius + nudge for celsius in wrong}))
+    wrong = [(celsius, vref) for celsius, (vref, middle) in points.items() if not _sound(vref, middle)]
     if wrong:
         raise spice.SpiceError(f"the sweep with code {code} left the reference's range at {wrong[0][0]:g} C "
-                               f"({wrong[0][1]:.4g} V), a false or off operating point")
-    return curve
+                               f"({wrong[0][1]:.4g} V) and 0.01 K either side, a false or off operating point")
+    return [(celsius, points[celsius][0]) for celsius in CELSIUS], nudged
+
+
+def _solve(code, body, node_set, temperatures):
+    """{temperature: (VREF, middle of R_filt)}, each solved at its own, possibly nudged, temperature."""
+    names = list(temperatures)
+    settings = [temperatures[name] for name in names]
+    # The loop's vectors are made before any analysis, so that they stay visible from every plot. temps has
+    # one spare element, because a vector of one is a scalar that cannot be indexed.
+    deck = "\n".join([
+        f"* VREF with code {code} held, over temperature", *body, node_set, ".control",
+        f"let temps = vector({len(settings) + 1})", *(f"let temps[{index}] = {value:g}" for index, value in enumerate(settings)),
+        "let celsius = 0", "let now = 0", "let middle = 0", "let k = 0",
+        f"while k < {len(names)}", "let celsius = temps[k]", "option temp = $&celsius", "op",
+        "let now = v(vref)", f"let middle = {FILTER_MIDDLE}", "echo sweep_point $&k $&now $&middle",
+        "let k = k + 1", "end", ".endc", ".end"])
+    log = decks.run(deck, f"sweep{code}")
+    rows = re.findall(r"(?m)^sweep_point (\S+) (\S+) (\S+)\s*$", log)
+    if [int(float(index)) for index, _, _ in rows] != list(range(len(names))):
+        raise spice.SpiceError(f"the sweep with code {code} gave {len(rows)} points, not the {len(names)} asked for")
+    return {names[int(float(index))]: (float(vref), float(middle)) for index, vref, middle in rows}
+
+
+def ideal_code(start, offset_mv=0.0, open_r3=False):
+    """(code, {code: Held}): the code whose held operating point leaves the smallest |V(B) - V(A)|.
+
+    V(B) - V(A) falls or rises by one step a code, so we walk from start toward its zero until it
+    changes sign, and take the smaller side. Each code is run once.
+    """
+    found = dict(held([start], offset_mv=offset_mv, open_r3=open_r3))
+
+    def step_toward_zero(code):
+        # the direction that shrinks |V(B) - V(A)| is found from one neighbour
+        neighbour = code + 1 if code < 31 else code - 1
+        found.update(held([neighbour], offset_mv=offset_mv, open_r3=open_r3))
+        falling = abs(found[neighbour].input_mv) < abs(found[code].input_mv)
+        return (neighbour - code) if falling else (code - neighbour)
+
+    direction = step_toward_zero(start)
+    code = start
+    for _ in range(32):
+        following = code + direction
+        if not 0 <= following <= 31:
+            break
+        if following not in found:
+            found.update(held([following], offset_mv=offset_mv, open_r3=open_r3))
+        if abs(found[following].input_mv) >= abs(found[code].input_mv):
+            break
+        code = following
+    return code, found

@@ -1,4 +1,4 @@
-"""One mismatch sample: VREF with the code that its own search selects, and at the middle code 16."""
+"""One mismatch sample: VREF with the code that its own search selects, and at the middle code 16, and the ideal code."""
 
 import sys
 
@@ -8,11 +8,14 @@ MIDDLE = 16
 
 
 def main():
-    code, _ = calibration.search()
-    found = calibration.held(sorted({code, MIDDLE}))
-    print(f"code = {code}")
-    print(f"vref_cal_mv = {found[code][0] * 1e3:.6g}")
-    print(f"vref_raw_mv = {found[MIDDLE][0] * 1e3:.6g}")
+    found = calibration.search()
+    ideal, points = calibration.ideal_code(found.code)
+    if MIDDLE not in points:
+        points.update(calibration.held([MIDDLE]))
+    print(f"code = {found.code}")
+    print(f"ideal_code = {ideal}")
+    print(f"vref_cal_mv = {points[found.code].vref * 1e3:.6g}")
+    print(f"vref_raw_mv = {points[MIDDLE].vref * 1e3:.6g}")
     return 0
 
 

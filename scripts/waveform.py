@@ -57,3 +57,29 @@ def window_mean(times, values, begin, end):
     grid = np.concatenate([[begin], times[(times > begin) & (times < end)], [end]])
     level = np.interp(grid, times, values)
     return float(np.trapezoid(level, grid) / (end - begin))
+
+
+def hold_droop(times, held, gate, threshold, guard):
+    """The largest change of a held node over each interval where gate is above threshold, with its sign.
+
+    Each interval is taken from guard before the gate rises to guard before it falls, so that the
+    switch's own charge at opening counts and the edge that closes it again does not. None if the gate
+    never completes an interval.
+    """
+    times, held = _series(times, held)
+    _, gate = _series(times, gate)
+    above = gate > threshold
+    worst = None
+    start = None
+    for index in range(1, len(times)):
+        if above[index] and not above[index - 1]:
+            start = times[index - 1]
+        elif start is not None and not above[index] and above[index - 1]:
+            end = times[index - 1]
+            if start - guard < times[0]:
+                raise WaveformError(f"the interval from {start:g} s begins too close to the start of the run")
+            change = float(np.interp(end - guard, times, held) - np.interp(start - guard, times, held))
+            if worst is None or abs(change) > abs(worst):
+                worst = change
+            start = None
+    return worst

@@ -9,16 +9,19 @@ module asstrim_ctrl_tb;
   localparam int  MAX_MESSAGES = 20;
 
   // Planned sequence, as rising edges counted from the release of the pins.
-  // Two edges go to the synchroniser and one to the RESET state.
+  // Two edges go to the synchroniser and one to the RESET state. Each trial
+  // is 16 cycles: two at the previous code while its decision comes through
+  // the synchroniser, ten closed at its own code, and four open with the
+  // strobe in the last.
   localparam int PD_FALL_EDGE = 2;
   localparam int SETTLE_EDGE  = 3;
-  localparam int HOLD_EDGE    = SETTLE_EDGE + 32;
-  localparam int SEARCH_EDGE  = HOLD_EDGE + 4;
-  localparam int BIT_CYCLES   = 8;
-  localparam int STROBE_PHASE = 4;
-  localparam int DECIDE_PHASE = 7;
+  localparam int SEARCH_EDGE  = SETTLE_EDGE + 64;
+  localparam int BIT_CYCLES   = 16;
+  localparam int APPLY_PHASE  = 2;
+  localparam int OPEN_PHASE   = 12;
+  localparam int STROBE_PHASE = 15;
   localparam int RELEASE_EDGE = SEARCH_EDGE + 5 * BIT_CYCLES;
-  localparam int READY_EDGE   = RELEASE_EDGE + 4 + 32;
+  localparam int READY_EDGE   = RELEASE_EDGE + APPLY_PHASE + 16;
   localparam int RUN_LIMIT    = READY_EDGE + 20;
 
   logic       clk = 1'b0;
@@ -112,27 +115,34 @@ module asstrim_ctrl_tb;
     return $rtoi($floor(p));
   endfunction
 
+  // Each bit is set at its trial's apply phase and cleared one trial later,
+  // at the next apply phase, if the code was above the balance point.
   function automatic int planned_trim(int edge_count, real p);
-    int code = 0;
-    if (edge_count < SEARCH_EDGE)
-      return 16;
+    int code = 16;
     for (int i = 0; i < 5; i++) begin
-      int trial_edge = SEARCH_EDGE + i * BIT_CYCLES;
+      int trial_edge = SEARCH_EDGE + i * BIT_CYCLES + APPLY_PHASE;
       int weight = 16 >> i;
       if (edge_count < trial_edge)
         break;
       code |= weight;
-      if (edge_count >= trial_edge + DECIDE_PHASE && code > p)
+      if (edge_count >= trial_edge + BIT_CYCLES && code > p)
         code &= ~weight;
     end
     return code;
   endfunction
 
+  function automatic int trial_phase(int edge_count);
+    if (edge_count < SEARCH_EDGE || edge_count >= RELEASE_EDGE)
+      return -1;
+    return (edge_count - SEARCH_EDGE) % BIT_CYCLES;
+  endfunction
+
+  function automatic logic planned_open(int edge_count);
+    return trial_phase(edge_count) >= OPEN_PHASE;
+  endfunction
+
   function automatic logic planned_lclk(int edge_count);
-    for (int i = 0; i < 5; i++)
-      if (edge_count == SEARCH_EDGE + i * BIT_CYCLES + STROBE_PHASE)
-        return 1'b1;
-    return 1'b0;
+    return trial_phase(edge_count) == STROBE_PHASE;
   endfunction
 
   // Edge counter of the planned sequence
@@ -162,8 +172,8 @@ module asstrim_ctrl_tb;
       expect_reset();
     else begin
       expect_bit("pd", pd, edges < PD_FALL_EDGE);
-      expect_bit("cal", cal, edges >= HOLD_EDGE && edges < RELEASE_EDGE);
-      expect_bit("srch", srch, edges >= SEARCH_EDGE && edges < RELEASE_EDGE);
+      expect_bit("cal", cal, planned_open(edges));
+      expect_bit("srch", srch, planned_open(edges));
       expect_bit("lclk", lclk, planned_lclk(edges));
       expect_bit("ready", ready, edges >= READY_EDGE);
       if (trim !== planned_trim(edges, balance))
@@ -231,7 +241,7 @@ module asstrim_ctrl_tb;
 
   // Pulse widths and places, in ns and in edges of the plan
   int  pulse_widths[3]  = '{50, 150, 1000};
-  int  pulse_edges[8]   = '{1, 12, 37, 43, 47, 66, 90, 125};
+  int  pulse_edges[9]   = '{1, 30, 68, 80, 82, 100, 148, 155, 170};
   int  pulse_offsets[4] = '{30, 80, 130, 180};
   real pulse_balance[4] = '{20.5, 6.5, 15.5, 27.5};
 

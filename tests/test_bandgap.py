@@ -84,3 +84,25 @@ def test_missing_or_garbled_input_fails(celsius, values):
 def test_a_negative_current_fails():
     with pytest.raises(bandgap.FitError):
         bandgap.current_exponent(CELSIUS, [-1e-6] * len(CELSIUS))
+
+
+def test_bow_of_a_parabola_on_a_slope():
+    celsius = list(range(-40, 90, 5))
+    # residue of a parabola after its least-squares line, peak to peak, worked out on the same grid
+    kelvin = np.array(celsius) + 273.15
+    centre = kelvin - kelvin.mean()
+    parabola = 1e-6 * centre**2
+    line = np.polyval(np.polyfit(kelvin, parabola, 1), kelvin)
+    expected = (parabola - line).max() - (parabola - line).min()
+    volts = 1.15 + 50e-6 * kelvin + parabola
+    assert bandgap.bow_mv(celsius, list(volts)) == pytest.approx(expected * 1e3, rel=1e-6)
+    assert bandgap.bow_mv(celsius, list(1.15 + 50e-6 * kelvin)) == pytest.approx(0, abs=1e-9)
+    # 1 uV/K^2 about the middle of 125 K: the best line is flat, so the residue spans the whole 3.9 mV
+    assert 3.8 < bandgap.bow_mv(celsius, list(volts)) < 4.0
+    assert bandgap.bow_mv(celsius, list(1.15 + 50e-6 * kelvin + 1e-6 * (kelvin - kelvin.min())**2)) == pytest.approx(
+        expected * 1e3, rel=1e-6)
+
+
+def test_bow_of_garbled_input_fails():
+    with pytest.raises(bandgap.FitError):
+        bandgap.bow_mv([-40, 27, 85], [1.1, 1.2, 1.1])

@@ -66,3 +66,36 @@ def test_missing_or_garbled_waveform_fails(times, values):
 def test_a_window_outside_the_run_fails():
     with pytest.raises(waveform.WaveformError):
         waveform.window_mean([0, 1e-6], [1, 1], 0, 2e-6)
+
+
+def hold_case(slopes, width=0.8e-6, period=3.2e-6, steps=32001):
+    """A held node that ramps at each slope in turn while its gate is high, and stays put in between."""
+    times = np.linspace(0, period * (len(slopes) + 1), steps)
+    gate = np.zeros_like(times)
+    rate = np.zeros_like(times)
+    for index, slope in enumerate(slopes):
+        inside = (times >= period * (index + 0.5)) & (times < period * (index + 0.5) + width)
+        gate[inside] = 1.8
+        rate[inside] = slope
+    held = 0.6 + np.concatenate([[0], np.cumsum(rate[1:] * np.diff(times))])
+    return times, held, gate
+
+
+@pytest.mark.parametrize("slopes, worst", [([-1e3, -2.5e3], -2.5e-3 * 0.8), ([-2.5e3, -1e3], -2.5e-3 * 0.8),
+                                           ([2e3, -1e3], 2e-3 * 0.8)])
+def test_hold_droop_picks_the_worst_interval_with_its_sign(slopes, worst):
+    times, held, gate = hold_case(slopes)
+    assert waveform.hold_droop(times, held, gate, 0.9, 2e-8) == pytest.approx(worst, rel=0.03)
+
+
+def test_hold_droop_without_a_finished_interval_is_none():
+    times = np.linspace(0, 1e-6, 101)
+    gate = np.where(times > 0.5e-6, 1.8, 0.0)
+    assert waveform.hold_droop(times, np.full_like(times, 0.6), gate, 0.9, 1e-8) is None
+
+
+def test_hold_droop_of_a_garbled_waveform_fails():
+    times, held, gate = hold_case([1e3])
+    held[5] = np.nan
+    with pytest.raises(waveform.WaveformError):
+        waveform.hold_droop(times, held, gate, 0.9, 1e-8)
