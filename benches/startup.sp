@@ -29,8 +29,8 @@ xtrim4_load trim4 0 0 vdd vdd trim4_in sky130_fd_sc_hd__inv_1
 .tran 10n {61u+ramp_us*1u}
 
 .control
-save v(vref) v(xip.xanalog.vrefc) v(ready) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+save v(vref) v(xip.xanalog.vrefc) v(ready) v(xip.pd) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 run
-wrdata startup.dat v(vref) v(xip.xanalog.vrefc) v(ready) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+wrdata startup.dat v(vref) v(xip.xanalog.vrefc) v(ready) v(xip.pd) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 .endc
 .end

@@ -19,7 +19,7 @@ module asstrim_ctrl (
 );
 
   // Last count of each timed state, one less than its length in cycles
-  localparam logic [4:0] SETTLE_LAST   = 5'd31;
+  localparam logic [5:0] SETTLE_LAST   = 6'd63;
   localparam logic [4:0] HOLD_LAST     = 5'd3;
   localparam logic [4:0] BIT_LAST      = 5'd7;
   localparam logic [4:0] RELEASE_LAST  = 5'd3;
@@ -46,7 +46,7 @@ module asstrim_ctrl (
   logic       run_n;
 
   state_t     state;
-  logic [4:0] count;
+  logic [5:0] count;
   logic [4:0] trial;
   logic [1:0] cmp_sync;
   logic       cal_reg;
@@ -85,7 +85,7 @@ module asstrim_ctrl (
       lclk_reg  <= 1'b0;
       ready_reg <= 1'b0;
     end else begin
-      count <= count + 5'd1;
+      count <= count + 6'd1;
 
       case (state)
         RESET: begin

@@ -57,3 +57,27 @@ def window_mean(times, values, begin, end):
     grid = np.concatenate([[begin], times[(times > begin) & (times < end)], [end]])
     level = np.interp(grid, times, values)
     return float(np.trapezoid(level, grid) / (end - begin))
+
+
+def first_fall(times, values, threshold, start):
+    """The first time after start at which the waveform falls through threshold, less start, or None."""
+    times, values = _series(times, values)
+    return first_rise(times, -values, -threshold, start)
+
+
+def peak(times, values, begin, end):
+    """The highest value over [begin, end], the ends interpolated."""
+    times, values = _series(times, values)
+    if not (times[0] <= begin < end <= times[-1]):
+        raise WaveformError(f"the window {begin:g} to {end:g} s is not inside the run")
+    inside = values[(times > begin) & (times < end)]
+    ends = np.interp([begin, end], times, values)
+    return float(max(np.max(inside, initial=-np.inf), *ends))
+
+
+def value_at(times, values, when):
+    """The waveform at one time, interpolated."""
+    times, values = _series(times, values)
+    if not times[0] <= when <= times[-1]:
+        raise WaveformError(f"{when:g} s is not inside the run")
+    return float(np.interp(when, times, values))

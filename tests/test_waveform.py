@@ -66,3 +66,29 @@ def test_missing_or_garbled_waveform_fails(times, values):
 def test_a_window_outside_the_run_fails():
     with pytest.raises(waveform.WaveformError):
         waveform.window_mean([0, 1e-6], [1, 1], 0, 2e-6)
+
+
+def test_first_fall_mirrors_first_rise():
+    times = np.linspace(0, 10e-6, 1001)
+    ramp = np.clip((times - 3e-6) / 1e-6, 0, 1) * 1.8
+    assert waveform.first_fall(times, 1.8 - ramp, 0.9, 1e-6) == pytest.approx(2.5e-6, abs=1e-9)
+    assert waveform.first_fall(times, ramp, 0.9, 0) is None
+
+
+def test_peak_inside_a_window_only():
+    times = np.linspace(0, 10e-6, 11)
+    values = np.array([0.0, 1.0, 3.0, 1.0, 1.0, 5.0, 1.0, 1.0, 1.0, 1.0, 1.0])
+    assert waveform.peak(times, values, 0, 4e-6) == pytest.approx(3.0)
+    assert waveform.peak(times, values, 0, 10e-6) == pytest.approx(5.0)
+    assert waveform.peak(times, values[::-1], 6e-6, 10e-6) == pytest.approx(3.0)
+    assert waveform.peak(times, values, 4.5e-6, 4.9e-6) == pytest.approx(4.6)
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    times = np.linspace(0, 10e-6, 11)
+    values = times * 1e5
+    assert waveform.value_at(times, values, 2.5e-6) == pytest.approx(0.25)
+    with pytest.raises(waveform.WaveformError):
+        waveform.value_at(times, values, 11e-6)
+    with pytest.raises(waveform.WaveformError):
+        waveform.peak(times, values, 5e-6, 5e-6)

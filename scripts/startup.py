@@ -1,0 +1,120 @@
+"""Start-up of the whole circuit from a supply ramp, with the logic co-simulated, judged against operating points.
+
+The transient is benches/startup.sp. VREF's final value comes from an operating point with the chosen code
+held and the bypass open, because once the bypass opens VREF follows VREF_core with a time constant of hundreds
+of microseconds and the end of the transient is not yet final.
+"""
+
+import argparse
+import os
+import re
+import sys
+
+import calibration
+import decks
+import spice
+import waveform
+
+BAND = 0.005
+WINDOW = 10e-6
+CLOCK = 200e-9
+RTL = decks.ROOT / "rtl" / "asstrim_ctrl.sv"
+SAVED = ["v(vref)", "v(xip.xanalog.vrefc)", "v(ready)", "v(xip.pd)", "i(vsupply)",
+         *(f"v(trim{bit})" for bit in range(5))]
+
+
+def settle_cycles(source=None):
+    """Clock cycles from pd's fall to the first search trial: one in reset, then the settle state."""
+    text = RTL.read_text() if source is None else source
+    match = re.search(r"SETTLE_LAST\s*=\s*\d*'d(\d+)\s*;", text)
+    if not match:
+        raise spice.SpiceError("the logic has no SETTLE_LAST, so the start of the search is unknown")
+    return int(match[1]) + 2
+
+
+def transient(offset_mv, ramp_us):
+    """Columns of the start-up run, in the order of SAVED, after its time."""
+    lines = []
+    for line in decks.bench_file("startup.sp").split("\n")[1:]:
+        if re.match(r"\s*\.(lib|include|end)\b", line, re.I) and not re.match(r"\s*\.endc\b", line, re.I):
+            continue
+        if re.match(r"\s*\.param\b", line, re.I):
+            continue
+        lines.append(line)
+    body = "\n".join(lines)
+    if "wrdata startup.dat" not in body:
+        raise spice.SpiceError("benches/startup.sp writes no startup.dat")
+    body = re.sub(r"(?m)^save .*$", "save " + " ".join(SAVED), body)
+    body = re.sub(r"(?m)^wrdata startup.dat .*$", "wrdata startup.dat " + " ".join(SAVED), body)
+    deck = "\n".join(["* whole-circuit start-up", decks.header(), calibration._cells(offset_mv, False),
+                      decks.top_level(decks.folder()), f".param ramp_us={ramp_us:g}", body, ".end"])
+    decks.run(deck, "startup")
+    columns = spice.read_table(decks.folder() / "startup.dat")
+    if len(columns) != 2 * len(SAVED):
+        raise spice.SpiceError(f"startup.dat holds {len(columns)} columns, not {2 * len(SAVED)}")
+    return columns[0], [columns[2 * index + 1] for index in range(len(SAVED))]
+
+
+def operating_point(code, offset_mv):
+    """(VREF, VREF_core) with the code held in the ready state, the bypass open."""
+    deck = "\n".join([
+        f"* operating point with code {code} held", decks.header(), calibration._cells(offset_mv, False),
+        decks.top_level(decks.folder()), decks.bench_file("idle_logic.sp"), calibration.ANALOG, calibration.LOAD,
+        f"xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
+        "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f", ".option reltol=1e-5 vntol=1e-8", calibration.NODESET,
+        ".control", "op", "print v(vref) v(xanalog.vrefc)", ".endc", ".end"])
+    log = decks.run(deck, f"final{code}")
+    match = [re.search(rf"(?m)^v\({name}\)\s*=\s*(\S+)", log) for name in ("vref", r"xanalog\.vrefc")]
+    if not all(match):
+        raise spice.SpiceError(f"the operating point with code {code} printed no VREF or VREF_core")
+    values = tuple(float(item[1]) for item in match)
+    for value in values:
+        if not calibration.PLAUSIBLE[0] < value < calibration.PLAUSIBLE[1]:
+            raise spice.SpiceError(f"the operating point with code {code} gave {value:.4g} V, a false or off point")
+    return values
+
+
+def figures(times, waves, vdd, ramp_end, cycles, final, start):
+    """Figures of one start-up. final is (VREF, VREF_core) at the chosen code, start the same at code 16."""
+    vref, vrefc, ready, pd, supply = waves[:5]
+    code = sum(1 << bit for bit, level in enumerate(waves[5:]) if level[-1] > vdd / 2)
+    released = waveform.first_fall(times, pd, vdd / 2, ramp_end)
+    if released is None:
+        raise waveform.WaveformError("pd never fell, so the logic never left reset")
+    search = ramp_end + released + cycles * CLOCK
+    if search >= times[-1]:
+        raise waveform.WaveformError(f"the run ends before the search begins at {search * 1e6:.3g} us")
+    found = {"code": code, "vref_v": vref[-1], "vref_final_v": final[0],
+             "idd_ua": -1e6 * waveform.window_mean(times, supply, times[-1] - WINDOW, times[-1]),
+             "search_us": (search - ramp_end) * 1e6,
+             "vrefc_peak_mv": 1e3 * (waveform.peak(times, vrefc, 0.0, search) - start[1]),
+             "vrefc_error_mv": 1e3 * (waveform.value_at(times, vrefc, search) - start[1])}
+    raised = waveform.first_rise(times, ready, vdd / 2, ramp_end)
+    banded = waveform.settle_time(times, vref, final[0], BAND, ramp_end)
+    if raised is not None:
+        found["ready_us"] = raised * 1e6
+    if banded is not None:
+        found["band_us"] = banded * 1e6
+    if raised is not None and banded is not None:
+        found["settle_us"] = max(raised, banded) * 1e6
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--offset-mv", type=float, default=0.0, help="an OTA offset forced at its + input")
+    args = parser.parse_args()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    ramp_us = float(os.environ["SIGNOFF_RAMP_US"])
+    times, waves = transient(args.offset_mv, ramp_us)
+    code = sum(1 << bit for bit, level in enumerate(waves[5:]) if level[-1] > vdd / 2)
+    final = operating_point(code, args.offset_mv)
+    start = final if code == 16 else operating_point(16, args.offset_mv)
+    found = figures(times, waves, vdd, 1e-6 + ramp_us * 1e-6, settle_cycles(), final, start)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
