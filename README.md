@@ -96,8 +96,12 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 - The OTA carries VREF's sensitivity to its own offset with a gain of about 15 (an operating point at tt with
   +1 and -1 mV forced at the OTA gave -15.3 and -15.1), so any drift of the trim step over temperature reaches
   VREF fifteen-fold.
-- At ss_cold the calibration search starts before the core has settled, so it picks code 0 and VREF lands 130 mV
-  high. The start-up and box coefficient rows are missed there.
+- VREF_core still runs to the supply for 2 to 8 us after the injector fires, because the OTA's bias wakes up only
+  after VG has been pulled to ground. The settle state of 64 cycles lets the search at ss_cold start after the
+  OTA has taken VG back (code 15, VREF 1.160 V, ready 29.2 us after the 10 us ramp), but the peak and settled-core
+  rows are missed.
+- At ff and -40 C the start-up sense trips at the running core's own value, so the injector stays half on and
+  VREF steps by 6.5 mV at that end of the ff_hot sweep.
 - The mismatch spread of VREF is 16.4 mV after calibration and 19.8 mV before it (27 samples), far above the 5 mV
   limit. Most samples pick codes 15 to 17, so the spread comes from the core and its mirror, not from the OTA.
   The cause has not been found yet.
