@@ -90,12 +90,12 @@ FILTER_MIDDLE = "v(xanalog.xfilter.rf7)"
 # A temperature whose operating point lands on a false point is solved again this far away
 NUDGES = (0.01, -0.01)
 
-Held = namedtuple("Held", "vref input_mv curve nudged")
+Held = namedtuple("Held", "vref vrefc input_mv curve nudged")
 
 
 def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
-    """{code: Held} with each code held in the ready state: VREF and V(B) - V(A) at the corner, the sweep, and
-    how many of its points had to be nudged.
+    """{code: Held} with each code held in the ready state: VREF, VREF_core and V(B) - V(A) at the corner, the
+    sweep, and how many of its points had to be nudged.
 
     res_xhigh_po lets Newton's method wander to kilovolts inside R_filt, where the kit's voltage coefficient
     makes the body negative, and accept that as converged, since vref is a node with no DC path beyond the
@@ -114,12 +114,12 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
         for nudge in (0.0, *NUDGES):
             setting = [f"option temp = {corner + nudge:g}"] if nudge else []
             deck = "\n".join([f"* VREF with code {code} held", *body, NODESET, ".control", *setting, "op",
-                              "let vref_v = v(vref)", f"let middle = {FILTER_MIDDLE}",
-                              "let input_mv = (v(xanalog.b) - v(xanalog.a))*1e3", "print vref_v middle input_mv",
+                              "let vref_v = v(vref)", "let vrefc_v = v(xanalog.vrefc)", f"let middle = {FILTER_MIDDLE}",
+                              "let input_mv = (v(xanalog.b) - v(xanalog.a))*1e3", "print vref_v vrefc_v middle input_mv",
                               "print all", ".endc", ".end"])
             log = decks.run(deck, f"held{code}")
             found = decks.values(log)
-            if "vref_v" not in found or "input_mv" not in found or "middle" not in found:
+            if any(name not in found for name in ("vref_v", "vrefc_v", "middle", "input_mv")):
                 raise spice.SpiceError(f"the run with code {code} printed no VREF, filter node or input difference")
             if _sound(found["vref_v"], found["middle"]):
                 break
@@ -127,7 +127,7 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
             raise spice.SpiceError(f"the run with code {code} gave VREF = {found['vref_v']:.4g} V, a false or off "
                                    "operating point, at the corner and 0.01 K either side")
         curve, nudged = _sweep(code, body, _node_set(log)) if sweep else (None, 0)
-        results[code] = Held(found["vref_v"], found["input_mv"], curve, nudged)
+        results[code] = Held(found["vref_v"], found["vrefc_v"], found["input_mv"], curve, nudged)
     return results
 
 
@@ -139,7 +139,7 @@ def _sound(vref, middle):
 def _node_set(log):
     """A .nodeset line of every node voltage that an operating point's 'print all' gave."""
     nodes = re.findall(r"(?m)^([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log.split("print all", 1)[-1])
-    nodes = [(name, value) for name, value in nodes if name not in {"vref_v", "middle", "input_mv"}]
+    nodes = [(name, value) for name, value in nodes if name not in {"vref_v", "vrefc_v", "middle", "input_mv"}]
     if len(nodes) < 50:
         raise spice.SpiceError(f"the operating point printed only {len(nodes)} node voltages")
     return ".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes)
