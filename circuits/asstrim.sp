@@ -57,6 +57,41 @@ xfilter vrefc vref byp byp_b pd vss filter
 xota vdd vss b a vgo vg oout vgs dacp dacn cal cal_b srch srch_b ota
 xdac vdd vgf t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b dacp dacn dac
 xlatch vdd vss oout vgs lclk pd cmp latch
+
+* Wire loads between blocks, estimated until the blocks are placed
+* About 0.05 fF per um of met2 over field, on a floorplan with the core and mirror side by side, the OTA
+* and DAC above them and the filter capacitors along one edge. Wires inside a block are left to the block.
+cw_a a vss 7.5f
+cw_b b vss 7.5f
+cw_y y vss 5f
+cw_f f vss 5f
+cw_vrefc vrefc vss 15f
+cw_vg vg vss 15f
+cw_vgf vgf vss 10f
+cw_dacp dacp vss 5f
+cw_dacn dacn vss 5f
+cw_oout oout vss 2.5f
+cw_vgs vgs vss 2.5f
+cw_cmp cmp vss 5f
+cw_pd pd vss 10f
+cw_pd_b pd_b vss 10f
+cw_cal cal vss 5f
+cw_cal_b cal_b vss 5f
+cw_srch srch vss 5f
+cw_srch_b srch_b vss 5f
+cw_lclk lclk vss 2.5f
+cw_byp byp vss 2.5f
+cw_byp_b byp_b vss 2.5f
+cw_t0 t0 vss 5f
+cw_t1 t1 vss 5f
+cw_t2 t2 vss 5f
+cw_t3 t3 vss 5f
+cw_t4 t4 vss 5f
+cw_t0_b t0_b vss 5f
+cw_t1_b t1_b vss 5f
+cw_t2_b t2_b vss 5f
+cw_t3_b t3_b vss 5f
+cw_t4_b t4_b vss 5f
 .ends asstrim_analog
 
 * The IP: analog part and calibration logic

@@ -40,4 +40,7 @@ xmb4 qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1
 xmon cmp qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmop cmp qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
+* Wire loads: the latch is about 15 um across, so its internal nets are under 1 fF against device
+* capacitances of about 2 fF; oout, vgs and cmp carry their loads in the top level.
+
 .ends latch

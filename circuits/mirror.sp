@@ -18,4 +18,7 @@ xm4d y vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 
 * Power-down pull-up, holds VG at vdd in reset
 xmpu vg pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Wire loads: M1 to M4 sit in one row beside the core, so their drains reach the core's nets within a few
+* micrometres, and the nets between blocks carry their loads in the top level.
+
 .ends mirror

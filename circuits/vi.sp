@@ -35,4 +35,7 @@ xcc vgf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * Power-down pull-up, holds MF and M4 off in reset
 xmpu vgf pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Wire loads: every net inside the V-I loop is under 20 um (under 1 fF), beside gate capacitances of 5 fF
+* and more, and f and vgf carry their loads in the top level.
+
 .ends vi
