@@ -84,6 +84,98 @@ pending list.
        where no DC current flows in R_filt, and prints VREF_core's drift over the last 10 us.
      - The startup bench. The runs with +8 and -8 mV forced come later.
 
+Review of the first landing
+---------------------------
+
+The first landing was read block by block and its sign-off run repeated, with mismatch switched on in one block
+at a time and the search's inner nodes saved. A third reading then checked the revised plan by hand and added
+V1 to V3. Figures below are on the schematic, from ``signoff sim`` runs named in doc/notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The search stopped near code 16 whatever the offset, because X1 integrated in open loop and each
+       trial started where the last had left it.
+     - blocking
+     - Each trial runs closed at its own code (two cycles at the previous code while its decision comes
+       through the synchroniser, ten at the new one), then four open with the strobe in the last.
+     - The project row search_code_error (offsets of -7.8 to +7.8 mV at every corner); the mismatch bench
+       prints the chosen and the ideal code of each sample; the logic bench.
+   * - L2
+     - Start-up ran VREF_core to the rail (1.55 V at ss_cold through the search, 1.70 V at tt, 1.87 V at
+       ff_hot), and at ss_cold the search ran on it and chose code 0.
+     - blocking
+     - Settle is 64 cycles. The cause is the OTA waking 3.6 to 7.6 us after the injector has pulled VG to
+       ground; the hand-over is not yet mended.
+     - The project rows startup_peak and startup_settled at every corner and both ramps (open), startup.
+   * - L3
+     - The DAC step drifted 6.7% over temperature, which G carries into a trimmed die's box coefficient.
+     - serious
+     - Not yet landed: a unit from an auxiliary pair at the input pair's density brings it to 2.6% at tt.
+     - The trim bench's step at three temperatures; box_tc_offset_p8 and box_tc_offset_n8 (open).
+   * - L4
+     - A charge-drawing ADC input pulls VREF from 1.15 to 0.54 V through R_filt.
+     - serious
+     - Not yet landed: a unity-gain buffer after the filter.
+     - Later, with the switched-capacitor load.
+   * - L5
+     - Noise at ff_hot left no room for the buffer.
+     - serious
+     - Not yet landed: C_filt of 30 pF.
+     - The noise bench at every corner.
+   * - L6
+     - VG drooped 25 mV over the 8 us open search at ff_hot.
+     - serious
+     - The loop is open only 0.8 us a trial (L1's fix), and VG is restored in every closed phase.
+     - The project row hold_droop at every corner: -0.54, -0.48 and +1.41 mV at tt, ss_cold and ff_hot.
+   * - L7
+     - A 6.5 mV step at -40 C in the ff_hot sweep.
+     - serious
+     - A real state: at ff, 1.98 V, -40 C the sense's trip sits at the running core's own VREF_core and
+       half turns the injector on. Not yet mended.
+     - The tempco bench at ff_hot (box_tc, open there).
+   * - L8
+     - 5 of 60 mismatch runs gave no value.
+     - serious
+     - Held points start from every node of the corner's solution, and a point still false inside R_filt
+       is solved again 0.01 K away (doc/notes/filter-false-point.md).
+     - vref_sigma with all 30 samples; comparator_offset_mismatch (open).
+   * - L9
+     - Smaller items: fitted counts not in the core, the OTA's 27 uA, benches with B-sources, no margin rows
+       for the V-I loop and the buffer.
+     - minor
+     - The fitted counts were tried and give 107 ppm/C at tt, because the fit assumes a flat current in
+       Q3 (doc/notes/third-junction-current.md); the first-cut counts stay. The V-I loop's margin is a row.
+     - vi_phase_margin; supply_current.
+   * - L10
+     - The correction removed only half of the bow (1.21 mV at tt).
+     - serious
+     - Found: the two R3 carry up to 1.2 uA of Q3's 7 uA, so Q3's current has an exponent of 0.38 and a
+       larger W defeats itself. Not yet mended.
+     - The stretch rows bow and bow_r3_open (tempco and tempco_r3_open).
+   * - V1
+     - Restoring X1 from a sampled copy is charge sharing.
+     - blocking
+     - No restore: each trial's closed phase puts X1 at its balance (L1's fix).
+     - search_code_error.
+   * - V2
+     - A DAC step taken from VREF_core changes between search and operation.
+     - serious
+     - Each trial runs the core at its own code, so the decision sees the step of the trimmed die.
+     - search_code_error, judged on the held operating points.
+   * - V3
+     - The supply budget rested on an unsized cut of the OTA.
+     - serious
+     - Not yet done.
+     - supply_current with the buffer in, phase_margin and psrr_1k at every corner.
+
 Changes made during the first cut
 ---------------------------------
 

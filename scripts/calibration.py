@@ -117,15 +117,17 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
                               "let vref_v = v(vref)", "let vrefc_v = v(xanalog.vrefc)", f"let middle = {FILTER_MIDDLE}",
                               "let input_mv = (v(xanalog.b) - v(xanalog.a))*1e3", "print vref_v vrefc_v middle input_mv",
                               "print all", ".endc", ".end"])
-            log = decks.run(deck, f"held{code}")
+            log = _run_or_overflow(deck, f"held{code}")
+            if log is None:
+                continue
             found = decks.values(log)
             if any(name not in found for name in ("vref_v", "vrefc_v", "middle", "input_mv")):
                 raise spice.SpiceError(f"the run with code {code} printed no VREF, filter node or input difference")
             if _sound(found["vref_v"], found["middle"]):
                 break
         else:
-            raise spice.SpiceError(f"the run with code {code} gave VREF = {found['vref_v']:.4g} V, a false or off "
-                                   "operating point, at the corner and 0.01 K either side")
+            raise spice.SpiceError(f"the run with code {code} gave no sound operating point (a false point or an "
+                                   "overflow) at the corner or 0.01 K either side")
         curve, nudged = _sweep(code, body, _node_set(log)) if sweep else (None, 0)
         results[code] = Held(found["vref_v"], found["vrefc_v"], found["input_mv"], curve, nudged)
     return results
@@ -148,13 +150,19 @@ def _node_set(log):
 def _sweep(code, body, node_set):
     """([(temperature, VREF)] from -40 to 85 C, points nudged), one operating point each from the full node set."""
     points = _solve(code, body, node_set, {celsius: celsius for celsius in CELSIUS})
+    if points is None:
+        # one point overflowed and stopped the whole run, so each is solved on its own
+        points = {}
+        for celsius in CELSIUS:
+            points.update(_solve(code, body, node_set, {celsius: celsius}) or {celsius: (float("nan"), float("nan"))})
     nudged = 0
     for nudge in NUDGES:
         wrong = [celsius for celsius, (vref, middle) in points.items() if not _sound(vref, middle)]
         if not wrong:
             break
         nudged += len(wrong)
-        points.update(_solve(code, body, node_set, {celsius: celsius + nudge for celsius in wrong}))
+        for celsius in wrong:
+            points.update(_solve(code, body, node_set, {celsius: celsius + nudge}) or {})
     wrong = [(celsius, vref) for celsius, (vref, middle) in points.items() if not _sound(vref, middle)]
     if wrong:
         raise spice.SpiceError(f"the sweep with code {code} left the reference's range at {wrong[0][0]:g} C "
@@ -163,7 +171,8 @@ def _sweep(code, body, node_set):
 
 
 def _solve(code, body, node_set, temperatures):
-    """{temperature: (VREF, middle of R_filt)}, each solved at its own, possibly nudged, temperature."""
+    """{temperature: (VREF, middle of R_filt)}, each solved at its own, possibly nudged, temperature; None if the
+    run overflowed."""
     names = list(temperatures)
     settings = [temperatures[name] for name in names]
     # The loop's vectors are made before any analysis, so that they stay visible from every plot. temps has
@@ -175,11 +184,26 @@ def _solve(code, body, node_set, temperatures):
         f"while k < {len(names)}", "let celsius = temps[k]", "option temp = $&celsius", "op",
         "let now = v(vref)", f"let middle = {FILTER_MIDDLE}", "echo sweep_point $&k $&now $&middle",
         "let k = k + 1", "end", ".endc", ".end"])
-    log = decks.run(deck, f"sweep{code}")
+    log = _run_or_overflow(deck, f"sweep{code}")
+    if log is None:
+        return None
     rows = re.findall(r"(?m)^sweep_point (\S+) (\S+) (\S+)\s*$", log)
     if [int(float(index)) for index, _, _ in rows] != list(range(len(names))):
         raise spice.SpiceError(f"the sweep with code {code} gave {len(rows)} points, not the {len(names)} asked for")
     return {names[int(float(index))]: (float(vref), float(middle)) for index, vref, middle in rows}
+
+
+def _run_or_overflow(deck, name):
+    """The run's log, or None when ngspice stopped on a number out of range inside a false point of res_xhigh_po.
+
+    Any other error still raises.
+    """
+    try:
+        return decks.run(deck, name)
+    except spice.SpiceError as error:
+        if re.search(r"Error: \S+, \S+ out of range for", str(error)):
+            return None
+        raise
 
 
 def ideal_code(start, offset_mv=0.0, open_r3=False):

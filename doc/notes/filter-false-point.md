@@ -16,3 +16,9 @@ The held-code runs now start each temperature from every node of the corner's so
 middle of R_filt, and solve a false point again 0.01 K higher, then 0.01 K lower. VREF moves a few microvolts
 a kelvin, so the nudge moves a point by well under 0.1 uV. The tempco bench prints how many points were
 nudged, and a point that is still false fails the run.
+
+A run of all 30 mismatch samples at tt then stopped on two samples (14 and 18) with an ngspice error, a number
+out of range (1e155 and 1e279) in the body expression of res_xhigh_po, on the same kind of false point. Such
+an overflow is now handled like a false point: the operating point is solved again 0.01 K away, and a sweep
+that overflowed is solved one temperature at a time. Sample 14's point at code 16 then gives 1.0891 V.
+Any other ngspice error still fails the run.
