@@ -8,6 +8,7 @@
 .include latch.sp
 .include startup.sp
 .include filter.sp
+.include buffer.sp
 .include ctrl.sp
 
 * Analog part. vgo is the OTA's side of VG and vg the mirror's side; the IP joins them, and the loop
@@ -51,7 +52,8 @@ xcore a b vrefc y f vss core
 xmirror vdd vg vgf a b vrefc y pd_b mirror
 xvi vdd vss vrefc f vgf vg pd_b vi
 xstartup vdd vss vg vrefc pd startup
-xfilter vrefc vref byp byp_b pd vss filter
+xfilter vrefc vfilt byp byp_b pd vss filter
+xbuffer vdd vss vfilt vref vref vg pd buffer
 
 * amplifier and trim
 xota vdd vss b a vgo vg oout vgs dacp dacn cal cal_b srch srch_b ota

@@ -1,5 +1,5 @@
 * Output filter with start-up bypass
-.subckt filter vrefc vref byp byp_b pd vss
+.subckt filter vrefc vfilt byp byp_b pd vss
 
 * R_filt, 14 x res_xhigh_po w=0.35 l=100, about 10.3 MOhm
 xrf1 vrefc rf1 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
@@ -15,16 +15,18 @@ xrf10 rf9 rf10 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
 xrf11 rf10 rf11 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
 xrf12 rf11 rf12 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
 xrf13 rf12 rf13 vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
-xrf14 rf13 vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
+xrf14 rf13 vfilt vss sky130_fd_pr__res_xhigh_po w=0.35 l=100
 
 * Bypass, closed while byp is high
-* Small devices, because their junctions leak into vref and 1 nA there costs 10 mV.
+* Small devices, because their junctions leak into vfilt and 1 nA there costs 10 mV.
 * The PMOS sits in its own well tied to vrefc, since the block has no vdd.
-xmbn vrefc byp vref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmbp vrefc byp_b vref vrefc sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbn vrefc byp vfilt vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbp vrefc byp_b vfilt vrefc sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* C_filt, 70 x 70 um, 9.84 pF
-xcf vref vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* C_filt, three 70 x 70 um, 29.5 pF
+xcf1 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcf2 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+xcf3 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * Discharge of VREF_core in reset
 xmdn vrefc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,7 +8,7 @@ import spice
 
 ROOT = Path(__file__).resolve().parents[1]
 CIRCUITS = ROOT / "circuits"
-LEAVES = ("core", "mirror", "vi", "ota", "dac", "latch", "startup", "filter")
+LEAVES = ("core", "mirror", "vi", "ota", "dac", "latch", "startup", "filter", "buffer")
 
 
 def folder():
