@@ -18,7 +18,8 @@ rclock clksrc clk 200
 xip vdd 0 clk en rst_n vref ready trim0 trim1 trim2 trim3 trim4 asstrim
 
 * loads: the ADC reference input's gate, and logic inputs on ready and trim
-xadc 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
+.include sc_load.sp
+xadc vref 0 sc_load
 xready_load ready 0 0 vdd vdd ready_in sky130_fd_sc_hd__inv_1
 xtrim0_load trim0 0 0 vdd vdd trim0_in sky130_fd_sc_hd__inv_1
 xtrim1_load trim1 0 0 vdd vdd trim1_in sky130_fd_sc_hd__inv_1

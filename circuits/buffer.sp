@@ -2,23 +2,21 @@
 .subckt buffer vdd vss inp inn out vg pd
 
 * bias from VG, 0.5 uA each, at the density of M1 (34/8 at 8 uA)
-xmb1 nb vg vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=8 nf=1 ad=0.46 as=0.46 pd=3.78 ps=3.78
-xmb2 vcn vg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb1 nb vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=8 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmb2 vcn vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * tail, 7 x the diode, 3.5 uA
-xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt3 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt4 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt5 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt6 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmt7 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascode gate, one dense diode above the common source
 * It follows the input, so the pair keeps the same VDS anywhere in 1.15 to 1.27 V. Its 0.5 uA
 * comes out of the tail, which leaves 1.5 uA in each side of the pair.
-xmcr vcn vcn cs vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmcr vcn vcn cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=9 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input pair, 80/2.5 each side for offset and flicker
 xmp1 n1 inp cs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -37,8 +35,8 @@ xmcnb1 out vcn n2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.
 xmcnb2 out vcn n2 vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * PMOS cascode gate, a dense diode
-xmsd vcp nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsd vcp nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmpd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=4 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * wide-swing PMOS mirror
 xmla1 pa rup vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

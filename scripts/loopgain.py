@@ -53,15 +53,26 @@ def read_runs(path):
     return np.asarray(columns[0]), [values[2 * index] + 1j * values[2 * index + 1] for index in range(4)]
 
 
-def main():
+def figures(path, prefix=""):
+    """{name: value} of the margin, unity frequency and DC gain of one probed loop."""
+    frequency, probes = read_runs(path)
+    gain = tian(*probes)
+    margin, unity = phase_margin(frequency, gain)
+    return {f"{prefix}pm_deg": margin, f"{prefix}unity_khz": unity / 1e3, f"{prefix}dc_gain_db": 20 * math.log10(abs(gain[0]))}
+
+
+def main(names):
+    """Each name is a run written as NAME.dat, whose figures are printed as NAME_pm_deg and so on; none means loop.dat."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    frequency, probes = read_runs(folder / "loop.dat")
-    margin, unity = phase_margin(frequency, tian(*probes))
-    print(f"pm_deg = {margin:.4g}")
-    print(f"unity_khz = {unity / 1e3:.4g}")
-    print(f"dc_gain_db = {20 * math.log10(abs(tian(*probes)[0])):.4g}")
+    found = {}
+    for name in names:
+        found.update(figures(folder / f"{name}.dat", f"{name}_"))
+    if not names:
+        found = figures(folder / "loop.dat")
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

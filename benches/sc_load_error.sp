@@ -1,0 +1,52 @@
+asstrim VREF under the switched-capacitor ADC load, logic idle in its ready state at code 16
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../circuits/asstrim.sp
+.include idle_logic.sp
+.include sc_load.sp
+
+.param vdd=1.8
+
+vsupply vdd 0 {vdd}
+xlogic vdd 0 pd cal srch lclk ready t0 t1 t2 t3 t4 idle_logic code=16
+xanalog vdd 0 vref vg vg cmp pd cal srch lclk ready t0 t1 t2 t3 t4 ready_out trim0 trim1 trim2 trim3 trim4 asstrim_analog
+xadc vref 0 sc_load start=5u
+ccmp cmp 0 5f
+
+* res_xhigh_po can settle on a false operating point, and at ss_cold the operating point fails without
+* the buffer's inner nodes set, so the solution is started near the true one.
+.option reltol=1e-5 vntol=1e-8
+.nodeset v(xanalog.vrefc)=1.15 v(vref)=1.15 v(xanalog.vfilt)=1.15 v(xanalog.f)=1.15 v(xanalog.a)=0.73 v(xanalog.b)=0.73 v(xanalog.y)=0.73 v(vg)={vdd-1.3}
+.nodeset v(xanalog.xbuffer.cs)=0.5 v(xanalog.xbuffer.vcn)=1.35 v(xanalog.xbuffer.rup)={vdd-0.6} v(xanalog.xbuffer.vcp)={vdd-0.85} v(xanalog.xbuffer.nb)=0.65
+
+* 5 us unloaded, then 30 load cycles; the last 5 are measured
+.tran 2n 35u
+
+.control
+save v(vref)
+run
+meas tran vref_unloaded avg v(vref) from=3u to=4.9u
+meas tran vref_loaded avg v(vref) from=30u to=35u
+let error_mv = 1e3*abs(vref_loaded - vref_unloaded)
+print error_mv
+
+* Deviation 700 ns after each charge edge, just before the switch opens and the ADC keeps its sample
+meas tran sample1 find v(vref) at=30.8u
+meas tran sample2 find v(vref) at=31.8u
+meas tran sample3 find v(vref) at=32.8u
+meas tran sample4 find v(vref) at=33.8u
+meas tran sample5 find v(vref) at=34.8u
+let deviation1 = 1e3*abs(sample1 - vref_unloaded)
+let deviation2 = 1e3*abs(sample2 - vref_unloaded)
+let deviation3 = 1e3*abs(sample3 - vref_unloaded)
+let deviation4 = 1e3*abs(sample4 - vref_unloaded)
+let deviation5 = 1e3*abs(sample5 - vref_unloaded)
+compose deviations values $&deviation1 $&deviation2 $&deviation3 $&deviation4 $&deviation5
+let kick_mv = vecmax(deviations)
+echo kick_mv = $&kick_mv
+
+* the kick itself, deepest dip in the last cycle
+meas tran dip min v(vref) from=34.1u to=34.3u
+let dip_mv = 1e3*(vref_unloaded - dip)
+print dip_mv
+.endc
+.end
