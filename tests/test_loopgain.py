@@ -67,3 +67,21 @@ def test_a_short_probe_file_fails(tmp_path):
     (tmp_path / "loop.dat").write_text("1 2 3 4\n5 6 7 8\n")
     with pytest.raises(loopgain.LoopError):
         loopgain.read_runs(tmp_path / "loop.dat")
+
+
+def test_named_runs_print_their_own_figures(tmp_path, monkeypatch, capsys):
+    shutil.copy(CASES / "tian_two_pole.sp", tmp_path / "deck.sp")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, check=True, capture_output=True, env={"SPICE_USERINIT_DIR": str(tmp_path), "PATH": "/usr/local/bin:/usr/bin:/bin"})
+    shutil.copy(tmp_path / "loop.dat", tmp_path / "alone.dat")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    loopgain.main(["alone"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert set(printed) == {"alone_pm_deg", "alone_unity_khz", "alone_dc_gain_db"}
+    assert float(printed["alone_pm_deg"]) == pytest.approx(expected_margin()[0], abs=0.5)
+
+
+def test_a_missing_named_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(Exception):
+        loopgain.main(["loaded"])
