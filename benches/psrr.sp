@@ -11,16 +11,21 @@ xanalog vdd 0 vref vg vg cmp pd cal srch lclk ready t0 t1 t2 t3 t4 ready_out tri
 xadc 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 ccmp cmp 0 5f
 
-* res_xhigh_po can settle on a false operating point, so the solution is started near the true one.
-.option reltol=1e-5 vntol=1e-8
-.nodeset v(xanalog.vrefc)=1.15 v(vref)=1.15 v(xanalog.f)=1.15 v(xanalog.a)=0.73 v(xanalog.b)=0.73 v(xanalog.y)=0.73 v(vg)={vdd-1.3}
+.include operating_point.sp
 
 .control
 op
-print v(vref) v(xanalog.vrefc)
-ac dec 20 10 1meg
-meas ac vref_db find vdb(vref) at=1e3
-let psrr_1k_db = -vref_db
-print psrr_1k_db
+let vref_op = v(vref)
+let filter_gap = abs(v(xanalog.vfilt) - v(xanalog.vrefc))
+* A false point of res_xhigh_po or a failed operating point must not give a figure
+if (vref_op > 0.9) and (vref_op < 1.5) and (filter_gap < 20m)
+  print v(vref) v(xanalog.vrefc)
+  ac dec 20 10 1meg
+  meas ac vref_db find vdb(vref) at=1e3
+  let psrr_1k_db = -vref_db
+  print psrr_1k_db
+else
+  echo the operating point is false or off, VREF $&vref_op V, so no rejection is printed
+end
 .endc
 .end

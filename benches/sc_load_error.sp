@@ -12,11 +12,7 @@ xanalog vdd 0 vref vg vg cmp pd cal srch lclk ready t0 t1 t2 t3 t4 ready_out tri
 xadc vref 0 sc_load start=5u
 ccmp cmp 0 5f
 
-* res_xhigh_po can settle on a false operating point, and at ss_cold the operating point fails without
-* the buffer's inner nodes set, so the solution is started near the true one.
-.option reltol=1e-5 vntol=1e-8
-.nodeset v(xanalog.vrefc)=1.15 v(vref)=1.15 v(xanalog.vfilt)=1.15 v(xanalog.f)=1.15 v(xanalog.a)=0.73 v(xanalog.b)=0.73 v(xanalog.y)=0.73 v(vg)={vdd-1.3}
-.nodeset v(xanalog.xbuffer.cs)=0.5 v(xanalog.xbuffer.vcn)=1.35 v(xanalog.xbuffer.rup)={vdd-0.6} v(xanalog.xbuffer.vcp)={vdd-0.85} v(xanalog.xbuffer.nb)=0.65
+.include operating_point.sp
 
 * 5 us unloaded, then 30 load cycles; the last 5 are measured
 .tran 2n 35u

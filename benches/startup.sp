@@ -17,9 +17,10 @@ rclock clksrc clk 200
 
 xip vdd 0 clk en rst_n vref ready trim0 trim1 trim2 trim3 trim4 asstrim
 
-* loads: the ADC reference input's gate, and logic inputs on ready and trim
+* loads: the ADC's switched-capacitor reference input, and logic inputs on ready and trim
 .include sc_load.sp
-xadc vref 0 sc_load
+* The ADC is held in the same system reset, so its sampling clock starts as rst_n is released.
+xadc vref 0 sc_load start={1u+ramp_us*1u}
 xready_load ready 0 0 vdd vdd ready_in sky130_fd_sc_hd__inv_1
 xtrim0_load trim0 0 0 vdd vdd trim0_in sky130_fd_sc_hd__inv_1
 xtrim1_load trim1 0 0 vdd vdd trim1_in sky130_fd_sc_hd__inv_1

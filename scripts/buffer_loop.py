@@ -16,10 +16,6 @@ OPENED = ["xbuffer vdd vss vfilt feedback vref vg pd buffer",
           "vprobe feedback vref dc 0 ac 1",
           "iprobe 0 feedback dc 0 ac 0"]
 EXTRA = [f"xcext{index} vref 0 sky130_fd_pr__cap_mim_m3_1 w=70 l=70" for index in range(1, 6)]
-# At ss_cold the operating point can fail even with the buffer's inner nodes set. ngspice then falls back
-# to a transient, which must run long enough for vfilt to charge through R_filt (300 us).
-INNER = (".nodeset v(xanalog.vfilt)=1.15 v(xanalog.xbuffer.cs)=0.5 v(xanalog.xbuffer.vcn)=1.35 "
-         "v(xanalog.xbuffer.rup)={vdd-0.6} v(xanalog.xbuffer.vcp)={vdd-0.85} v(xanalog.xbuffer.nb)=0.65")
 PROBE_V = "v.xanalog.vprobe"
 PROBE_I = "i.xanalog.iprobe"
 
@@ -36,8 +32,8 @@ def run(name, extra):
         f"* buffer loop, {name}", decks.header(), decks.cells(), opened_top(), decks.bench_file("idle_logic.sp"),
         "vsupply vdd 0 {vdd}", calibration.ANALOG, calibration.LOAD, *extra,
         "xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code=16", "ccmp cmp 0 5f",
-        ".option reltol=1e-5 vntol=1e-8", calibration.NODESET, INNER,
-        ".control", "optran 1 1 1 10u 6m 0", "op", "print v(vref) v(xanalog.vfilt) v(xanalog.vrefc)",
+        calibration.NODESET,
+        ".control", "op", "print v(vref) v(xanalog.vfilt) v(xanalog.vrefc)",
         "ac dec 20 1 1g", "let vx1 = v(xanalog.feedback)", f"let ix1 = i({PROBE_V})",
         f"alter {PROBE_V} acmag=0", f"alter {PROBE_I} acmag=1",
         "ac dec 20 1 1g", "let vx2 = v(xanalog.feedback)", f"let ix2 = i({PROBE_V})",

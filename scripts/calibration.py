@@ -81,8 +81,8 @@ def search(offset_mv=0.0, open_r3=False):
     return Search(code, droop * 1e3, log)
 
 
-NODESET = (".nodeset v(xanalog.vrefc)=1.15 v(vref)=1.15 v(xanalog.f)=1.15 v(xanalog.a)=0.73 v(xanalog.b)=0.73 "
-           "v(xanalog.y)=0.73 v(vg)={vdd-1.3}")
+# Node sets and options of every operating point of the whole analog part
+NODESET = decks.bench_file("operating_point.sp")
 CELSIUS = list(range(-40, 90, 5))
 PLAUSIBLE = (0.9, 1.5)
 # The middle of R_filt, where a false point of res_xhigh_po shows first
@@ -109,7 +109,7 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
     for code in codes:
         body = [decks.header(), cells(offset_mv, open_r3), top(), decks.bench_file("idle_logic.sp"), ANALOG, LOAD,
                 f"xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
-                "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f", ".option reltol=1e-5 vntol=1e-8"]
+                "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f"]
         log = None
         for nudge in (0.0, *NUDGES):
             setting = [f"option temp = {corner + nudge:g}"] if nudge else []

@@ -122,11 +122,18 @@ def main():
         "ccmp cmp 0 5f",
         # .noise needs an input source; this one is tied to nothing but its own resistor.
         "vnoise_in nin 0 dc 0 ac 1", "rnoise_in nin 0 1k",
-        ".option reltol=1e-5 vntol=1e-8", calibration.NODESET,
-        ".control", "op", "print v(vref)",
+        calibration.NODESET,
+        ".control", "op", "let vref_op = v(vref)", "let filter_gap = abs(v(xanalog.vfilt) - v(xanalog.vrefc))",
+        "print vref_op filter_gap",
         f"noise v(vref) vnoise_in dec 1 {FREQUENCY:g} {FREQUENCY:g} 1", "setplot noise1", "print all",
         ".endc", ".end"])
     log = decks.run(deck + "\n", "noise")
+    point = decks.values(log)
+    if "vref_op" not in point or "filter_gap" not in point:
+        raise NoiseError("the noise run printed no operating point")
+    if not (calibration.PLAUSIBLE[0] < point["vref_op"] < calibration.PLAUSIBLE[1] and point["filter_gap"] < 0.02):
+        raise NoiseError(f"the operating point is false or off (VREF {point['vref_op']:.4g} V, filter "
+                         f"{point['filter_gap'] * 1e3:.3g} mV from VREF_core), so its noise is no figure")
     parts = contributions(log)
     match = re.search(r"(?m)^onoise_spectrum\s*=\s*(\S+)", log)
     if not match or not parts:

@@ -36,6 +36,11 @@ def transient(offset_mv, ramp_us):
     """Columns of the start-up run, in the order of SAVED, after its time."""
     lines = []
     for line in decks.bench_file("startup.sp").split("\n")[1:]:
+        local = re.match(r"\s*\.include\s+([^/\s]+)\s*$", line, re.I)
+        if local:
+            # a file beside the bench, such as the ADC's load, goes in as it is
+            lines.append(decks.bench_file(local[1]))
+            continue
         if re.match(r"\s*\.(lib|include|end)\b", line, re.I) and not re.match(r"\s*\.endc\b", line, re.I):
             continue
         if re.match(r"\s*\.param\b", line, re.I):
