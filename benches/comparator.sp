@@ -5,7 +5,7 @@ asstrim comparator offset: latch trip point against the OTA balance point, at th
 .include ../circuits/dac.sp
 .include ../circuits/latch.sp
 
-.param vdd=1.8 ifine=0 idc=0 sconf=0 ksv=1 gsv=0 gpre=0
+.param ifine=0 idc=0 sconf=0 ksv=1 gsv=0 gpre=0
 
 vsupply vdd 0 {vdd}
 

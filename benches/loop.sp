@@ -3,7 +3,6 @@ asstrim core loop gain, broken at VG by Tian's method, logic idle in its ready s
 .include ../circuits/asstrim.sp
 .include idle_logic.sp
 
-.param vdd=1.8
 
 vsupply vdd 0 {vdd}
 xlogic vdd 0 pd cal srch lclk ready t0 t1 t2 t3 t4 idle_logic code=16

@@ -2,7 +2,6 @@ asstrim supply current with en low, the calibration logic co-simulated
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../circuits/asstrim.sp
 
-.param vdd=1.8
 
 * Supply ramp and reset release as in the start-up bench; a supply that stands at vdd from time 0
 * stalled the co-simulation before its first step.

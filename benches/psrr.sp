@@ -3,7 +3,6 @@ asstrim supply rejection, logic idle in its ready state at code 16
 .include ../circuits/asstrim.sp
 .include idle_logic.sp
 
-.param vdd=1.8
 
 vsupply vdd 0 dc {vdd} ac 1
 xlogic vdd 0 pd cal srch lclk ready t0 t1 t2 t3 t4 idle_logic code=16

@@ -4,7 +4,6 @@ asstrim VREF under the switched-capacitor ADC load, logic idle in its ready stat
 .include idle_logic.sp
 .include sc_load.sp
 
-.param vdd=1.8
 
 vsupply vdd 0 {vdd}
 xlogic vdd 0 pd cal srch lclk ready t0 t1 t2 t3 t4 idle_logic code=16

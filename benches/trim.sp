@@ -4,7 +4,7 @@ asstrim offset trim: input-referred shift at codes 0 and 31, and the step at -40
 .include ../circuits/ota.sp
 .include ../circuits/dac.sp
 
-.param vdd=1.8 code=16
+.param code=16
 
 vsupply vdd 0 {vdd}
 
