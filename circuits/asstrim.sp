@@ -50,7 +50,7 @@ xtrim4 t4_b vss vss vdd vdd trim4 sky130_fd_sc_hd__inv_1
 xcore a b vrefc y f vss core
 xmirror vdd vg vgf a b vrefc y pd_b mirror
 xvi vdd vss vrefc f vgf vg pd_b vi
-xstartup vdd vss vg vrefc pd startup
+xstartup vdd vss vg vrefc pd pd_b startup
 xfilter vrefc vref byp byp_b pd vss filter
 
 * amplifier and trim
