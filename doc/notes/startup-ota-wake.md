@@ -48,3 +48,41 @@ is in the circuit yet.
 The settle state now lasts 64 cycles (12.8 us), so the search at ss_cold starts after the OTA has taken VG. The
 startup bench prints the peak of VREF_core before the search and its distance from its settled value at code 16
 where the search begins, and both rows stay open until the hand-over is mended.
+
+## Second round: a replica injector and a bias start
+
+These tries replace the injector with a sink that stops VG at a replica of M1's gate voltage. A PMOS on VG
+(17/8, half of M1) feeds a node that an NMOS of 0.42/16 pulls down while the injector is on, and an NMOS switch
+joins that node to VG, so the replica is diode-connected on VG only while injecting. A DC run of the block alone
+puts VG 25 mV below to 94 mV above its working level over tt, ss and ff at 1.62 to 1.98 V and -40 to 85 C. The
+OTA's bias start, in the bias section, is a copy of M1's current from VG (two PMOS of 0.42/20 in series) against
+an NMOS of 0.84/16 on nbias. While nbias is low that node rises and drives an NMOS follower from vdd into nbias,
+and it falls again once nbias nears its working level. Each run is an experiment deck of the startup bench with
+the new sense, on the schematic.
+
+| Try | Run | Result |
+|---|---|---|
+| Replica injector, OTA unchanged | ss_cold, 10 us ramp | VREF_core never railed (at most 1.007 V), but the OTA was still waking at 30 us (nbias 0.43 V against 0.70 V), so the core was not settled when the search would start |
+| Replica injector and the nbias start | ss_cold, 10 us ramp | nbias reached 0.66 V 1 us after VG reached the replica, but pbias was still at 1.51 V at 15.0 us. The second stage could only sink, pulled VG from 0.35 V to 0.005 V and VREF_core rose to 1.55 V from 15.5 to 17.0 us. The OTA took VG back at 17.5 us and VREF_core sat at 1.139 to 1.148 V from 19 us |
+| As above, with pbias pulled down by an NMOS of 4/2 on nbias while the start is on | ss_cold and tt, 10 us ramp | Both biases were up within 1 us, but the OTA first pulled VG to 0.18 V (ss_cold) and 0.37 V (tt), then drove it to 0.73 V and 1.04 V and held it there with M1 off. A and B stood equal (at tt they fell from 0.57 to 0.27 V over 10 us; at ss_cold the tail's turn-on pulled them to -0.59 V through the input pair's gates). The replica's 2 to 4 uA could not move VG against the OTA, and the core stayed in that state to the end of the run at 40 us |
+| Replica four times larger (two 34/8 and four sinks) with the nbias start | tt, 10 us ramp | VREF_core peaked at 1.28 V, the injector let go at 14 us, and the OTA then drove VG to 0.91 to 1.07 V with A = B = 0.49 V. The sense re-armed the injector at 20 us, which held VG only at 0.67 to 0.90 V against the OTA, and the core did not start by 40 us |
+
+The runs show two ways to lose. An OTA that is still asleep lets the core run away, as in the first round. An OTA
+that is awake can hold the core in a low state with M1 off, because with no current in M1 and M2 the inputs A and
+B sit together and the OTA has nothing to correct. Its second stage can then source up to its limit (about 48 uA
+at the nominal pbias), far above what a replica of a few microamperes can sink. So the injector must stay strong,
+as the first injector was, and must only stop VG from rising above a replica level set slightly above the working
+level (less current than nominal). In the right basin the OTA then always wants VG lower than that level, so it never
+works against the injector, and in a low state the injector wins. That needs a clamp with gain (a small
+differential pair comparing VG with the replica node and driving an NMOS of tens of microamperes), whose loop
+around VG has not been designed or run. The sink-only phase of the second stage must also be shortened, by
+starting pbias together with nbias.
+
+None of these injector changes is in the circuit. The injector is still the NMOS of 1/1 that pulls VG to ground,
+with the new sense. Its figures from the startup bench on the schematic, 10 us ramp:
+
+| Corner | Peak of VREF_core above its settled value | VREF_core at the start of the search | Settling |
+|---|---|---|---|
+| tt | 565.9 mV | -1.24 mV | 32.84 us |
+| ss_cold | 404.0 mV | -2.67 mV | 32.84 us |
+| ff_hot | 717.7 mV | -0.97 mV | 32.84 us |
