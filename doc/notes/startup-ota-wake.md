@@ -62,10 +62,10 @@ the new sense, on the schematic.
 
 | Try | Run | Result |
 |---|---|---|
-| Replica injector, OTA unchanged | ss_cold, 10 us ramp | VREF_core never railed (at most 1.007 V), but the OTA was still waking at 30 us (nbias 0.43 V against 0.70 V), so the core was not settled when the search would start |
+| Replica injector, OTA unchanged | ss_cold, 10 us ramp | VREF_core never railed (at most 1.007 V), but the OTA was still waking at 30 us (nbias 0.43 V against 0.70 V), and VREF_core drifted down to 0.76 V by 40 us as VG floated up |
 | Replica injector and the nbias start | ss_cold, 10 us ramp | nbias reached 0.66 V 1 us after VG reached the replica, but pbias was still at 1.51 V at 15.0 us. The second stage could only sink, pulled VG from 0.35 V to 0.005 V and VREF_core rose to 1.55 V from 15.5 to 17.0 us. The OTA took VG back at 17.5 us and VREF_core sat at 1.139 to 1.148 V from 19 us |
-| As above, with pbias pulled down by an NMOS of 4/2 on nbias while the start is on | ss_cold and tt, 10 us ramp | Both biases were up within 1 us, but the OTA first pulled VG to 0.18 V (ss_cold) and 0.37 V (tt), then drove it to 0.73 V and 1.04 V and held it there with M1 off. A and B stood equal (at tt they fell from 0.57 to 0.27 V over 10 us; at ss_cold the tail's turn-on pulled them to -0.59 V through the input pair's gates). The replica's 2 to 4 uA could not move VG against the OTA, and the core stayed in that state to the end of the run at 40 us |
-| Replica four times larger (two 34/8 and four sinks) with the nbias start | tt, 10 us ramp | VREF_core peaked at 1.28 V, the injector let go at 14 us, and the OTA then drove VG to 0.91 to 1.07 V with A = B = 0.49 V. The sense re-armed the injector at 20 us, which held VG only at 0.67 to 0.90 V against the OTA, and the core did not start by 40 us |
+| As above, with pbias pulled down by an NMOS of 4/2 on nbias while the start is on | ss_cold and tt, 10 us ramp | Both biases were up within 1 us, but the OTA first pulled VG to 0.18 V (ss_cold) and 0.37 V (tt), then drove it to 0.73 V and 1.04 V and held it there with M1 off. A and B stood equal (at tt they fell from 0.57 to 0.27 V over 10 us; at ss_cold the tail's turn-on pulled them to -0.59 V through the input pair's gates). The replica's 2 to 4 uA could not move VG against the OTA. At tt the core stayed in that state to the end of the run at 40 us, and at ss_cold the search's open phases only disturbed it for a moment |
+| Replica four times larger (two 34/8 and four sinks) with the nbias start | tt, 10 us ramp | VREF_core peaked at 1.36 V, the injector let go at 14 us, and the OTA then drove VG to 0.91 to 1.07 V with A = B = 0.49 V. The sense re-armed the injector at 20 us, which held VG only at 0.67 to 0.90 V against the OTA. The core started only at 33 us, after the search's first open phase had disturbed that state, which is far too late |
 
 The runs show two ways to lose. An OTA that is still asleep lets the core run away, as in the first round. An OTA
 that is awake can hold the core in a low state with M1 off, because with no current in M1 and M2 the inputs A and
