@@ -100,14 +100,12 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
   after VG has been pulled to ground. The settle state of 64 cycles lets the search at ss_cold start after the
   OTA has taken VG back (code 15, VREF 1.160 V, ready 29.2 us after the 10 us ramp), but the peak and settled-core
   rows are missed.
-- At ff and -40 C the start-up sense trips at the running core's own value, so the injector stays half on and
-  VREF steps by 6.5 mV at that end of the ff_hot sweep.
 - The mismatch spread of VREF is 16.4 mV after calibration and 19.8 mV before it (27 samples), far above the 5 mV
   limit. Most samples pick codes 15 to 17, so the spread comes from the core and its mirror, not from the OTA.
   The cause has not been found yet.
 - The temperature sweeps of the held code can still land on a false operating point of res_xhigh_po with an
   offset forced or R3 opened; such a run fails rather than enter a figure.
-- The start-up sense draws 78 to 220 nA once the core runs, above the 0.1 uA the plan allowed.
+- The start-up block draws 45 to 76 nA once the core runs.
 - The OTA draws about 27 uA, and the whole IP 65.5 uA at tt against the 70 uA limit.
 - The fit of eta and m (doc/fit.toml) asks for R2/R1 = 6.78 and R2/R3 = 4.49; the core still has the first-cut
   7.5 and 4.17, which leaves a bow of 16.6 ppm/C at tt.
