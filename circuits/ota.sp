@@ -128,11 +128,12 @@ xm2lim2 s2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58
 xm2lim3 s2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xm2lim4 s2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* Miller capacitor (about 2.6 pF) with a 10 kOhm nulling resistor, opened in search;
+* Miller capacitor (about 2.6 pF) with a 20.6 kOhm nulling resistor, opened in search. The resistor is
+* well above 1/gm2 (about 6 kOhm), so its zero sits in the left half-plane near the output pole and
+* buys back the phase that the 6 uA second stage costs;
 * the switch sits on the oout side, where VG is low enough for a single NMOS
 xcc x1 cz sky130_fd_pr__cap_mim_m3_1 w=36 l=36
 xrz1 cz cm vss sky130_fd_pr__res_xhigh_po w=2 l=20
-xrz2 cz cm vss sky130_fd_pr__res_xhigh_po w=2 l=20
 xmsc cm srch_b oout vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * input short: the inp gate follows inn in search. Transmission gates of lvt devices,
