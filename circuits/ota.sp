@@ -145,8 +145,10 @@ xmin gp srch inn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8
 xminp gp srch_b inn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * hold switch, well under 1/gm2 so it adds no pole, and C_hold (about 0.9 pF) on VG
-xmhn vg cal_b oout vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmhp vg cal oout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* L = 0.35 because at ff and 85 C a 0.15 switch leaked about 30 nA into VG once oout swung away in an
+* open phase, 2.4 mV of droop in 0.8 us.
+xmhn vg cal_b oout vss sky130_fd_pr__nfet_01v8 w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmhp vg cal oout vdd sky130_fd_pr__pfet_01v8 w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xch vg vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * sampled copy of VG for the latch, on about 0.5 pF so that the latch kickback stays small

@@ -30,3 +30,12 @@ positive, so the search rounds down, as a successive approximation does, and the
 one above it whenever the balance lies in the upper half of a step. That is within the one step allowed.
 The residue after trim is then spread over a whole step either way, so the sigma of VREF does not change,
 but its mean sits about half a step (4.5 mV at VREF) above the centred value.
+
+## Droop of VG in the open phase
+
+After the OTA's second stage was cut to 6 uA, the tempco bench at ff_hot gave a VG droop of +2.41 mV against
+the 2 mV row (tt -0.60, ss_cold -0.51). The waveform of one trial showed a -0.5 mV step at opening and then a
+rise that grew through the open phase as oout swung away from VG, about 30 nA on the 7 pF of VG: the
+subthreshold leakage of the 0.15 um hold switches across a growing VDS at 85 C. With L = 0.35 um the droop
+is -0.97, -0.95 and -0.94 mV at tt, ss_cold and ff_hot, now mostly the opening step, and the loop's margin
+is 59.0, 62.4 and 62.1 deg.
