@@ -35,13 +35,17 @@ def edit(text, cell, pattern, replacement, what):
 
 
 def cells(offset_mv, open_r3):
-    """The sign-off netlist, with an offset forced on the OTA's input pair, or R3 taken out of the core."""
+    """The sign-off netlist, with an offset forced on the OTA's input pair, or R3 taken out of the core.
+
+    offset_mv is a number in millivolts, or a string that ngspice evaluates in volts (a parameter a bench alters).
+    """
     text = decks.cells()
     if offset_mv:
         # The offset sits between the pair's + gates and the node that the input short drives, so the
         # search sees it as the OTA's own offset.
         text = edit(text, "ota", r"(?im)^(xmpa\d+ +\S+) +gp +", r"\1 gp_forced ", "force an offset")
-        text = edit(text, "ota", r"(?im)^(\.ends\b)", f"vforced gp_forced gp {offset_mv * 1e-3:g}\n\\1", "force an offset")
+        value = offset_mv if isinstance(offset_mv, str) else f"{offset_mv * 1e-3:g}"
+        text = edit(text, "ota", r"(?im)^(\.ends\b)", f"vforced gp_forced gp {value}\n\\1", "force an offset")
     if open_r3:
         text = edit(text, "core", r"(?im)^(x\S*r3\S*\s.*sky130_fd_pr__res_xhigh_po.*)$", r"* \1 (open)", "open R3")
     return text
@@ -128,7 +132,7 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
         else:
             raise spice.SpiceError(f"the run with code {code} gave no sound operating point (a false point or an "
                                    "overflow) at the corner or 0.01 K either side")
-        curve, nudged = _sweep(code, body, _node_set(log)) if sweep else (None, 0)
+        curve, nudged = _sweep(code, body, node_set(log)) if sweep else (None, 0)
         results[code] = Held(found["vref_v"], found["vrefc_v"], found["input_mv"], curve, nudged)
     return results
 
@@ -138,7 +142,7 @@ def _sound(vref, middle):
     return PLAUSIBLE[0] < vref < PLAUSIBLE[1] and -0.1 < middle < vdd + 0.1
 
 
-def _node_set(log):
+def node_set(log):
     """A .nodeset line of every node voltage that an operating point's 'print all' gave."""
     nodes = re.findall(r"(?m)^([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log.split("print all", 1)[-1])
     nodes = [(name, value) for name, value in nodes if name not in {"vref_v", "vrefc_v", "middle", "input_mv"}]
