@@ -102,4 +102,7 @@ xmu_22 u_22 vgf u_21 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 
 xmu_23 u_23 vgf u_22 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu_24 dacn vgf u_23 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* Wire loads: each unit string is a column of its own, so its inner nodes are a few micrometres long and under
+* 0.5 fF; dacp and dacn carry their 100 um runs to the OTA in the top level.
+
 .ends dac

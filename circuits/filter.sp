@@ -31,4 +31,7 @@ xcf3 vfilt vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * Discharge of VREF_core in reset
 xmdn vrefc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Wire loads: the R_filt string's hops are under 1 fF each beside the kit's own parasitic capacitance of every
+* unit, and vfilt's short run to the buffer is well under the 30 pF of C_filt.
+
 .ends filter

@@ -156,4 +156,8 @@ xmvn vgs srch_b vg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xmvp vgs srch vg vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcs vgs vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
+* Wire loads: the input pair's 32 fingers span about 120 um, so cs, fold and dacp carry about 6 fF of met1 each
+* beside several picofarads of gate and junction, and x1 about 3 fF beside its 1.8 pF; both are left out. vg,
+* oout, vgs, dacp and dacn between blocks carry their loads in the top level.
+
 .ends ota

@@ -60,4 +60,7 @@ xmdis inj pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 * Injector, L=1 to keep its leakage into VG low at 85 C
 xmi vg inj vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* Wire loads: the block is about 30 um across, so its nets are under 2 fF beside the 20 um long devices' own
+* capacitance; vg and vrefc carry their loads in the top level.
+
 .ends startup
