@@ -17,31 +17,41 @@ ccmp cmp 0 5f
 .tran 2n 35u
 
 .control
-save v(vref)
+save v(vref) v(xanalog.vfilt) v(xanalog.vrefc)
 run
 meas tran vref_unloaded avg v(vref) from=3u to=4.9u
-meas tran vref_loaded avg v(vref) from=30u to=35u
-let error_mv = 1e3*abs(vref_loaded - vref_unloaded)
-print error_mv
+meas tran vfilt_unloaded avg v(xanalog.vfilt) from=3u to=4.9u
+meas tran vrefc_unloaded avg v(xanalog.vrefc) from=3u to=4.9u
+let filter_gap = abs(vfilt_unloaded - vrefc_unloaded)
+
+* A failed operating point leaves vfilt uncharged behind R_filt, and a false one puts VREF out of range;
+* neither may give a figure
+if (vref_unloaded > 0.9) and (vref_unloaded < 1.5) and (filter_gap < 1m)
+  meas tran vref_loaded avg v(vref) from=30u to=35u
+  let error_mv = 1e3*abs(vref_loaded - vref_unloaded)
+  print error_mv
 
 * Deviation 700 ns after each charge edge, just before the switch opens and the ADC keeps its sample
-meas tran sample1 find v(vref) at=30.8u
-meas tran sample2 find v(vref) at=31.8u
-meas tran sample3 find v(vref) at=32.8u
-meas tran sample4 find v(vref) at=33.8u
-meas tran sample5 find v(vref) at=34.8u
-let deviation1 = 1e3*abs(sample1 - vref_unloaded)
-let deviation2 = 1e3*abs(sample2 - vref_unloaded)
-let deviation3 = 1e3*abs(sample3 - vref_unloaded)
-let deviation4 = 1e3*abs(sample4 - vref_unloaded)
-let deviation5 = 1e3*abs(sample5 - vref_unloaded)
-compose deviations values $&deviation1 $&deviation2 $&deviation3 $&deviation4 $&deviation5
-let kick_mv = vecmax(deviations)
-echo kick_mv = $&kick_mv
+  meas tran sample1 find v(vref) at=30.8u
+  meas tran sample2 find v(vref) at=31.8u
+  meas tran sample3 find v(vref) at=32.8u
+  meas tran sample4 find v(vref) at=33.8u
+  meas tran sample5 find v(vref) at=34.8u
+  let deviation1 = 1e3*abs(sample1 - vref_unloaded)
+  let deviation2 = 1e3*abs(sample2 - vref_unloaded)
+  let deviation3 = 1e3*abs(sample3 - vref_unloaded)
+  let deviation4 = 1e3*abs(sample4 - vref_unloaded)
+  let deviation5 = 1e3*abs(sample5 - vref_unloaded)
+  compose deviations values $&deviation1 $&deviation2 $&deviation3 $&deviation4 $&deviation5
+  let kick_mv = vecmax(deviations)
+  echo kick_mv = $&kick_mv
 
 * the kick itself, deepest dip in the last cycle
-meas tran dip min v(vref) from=34.1u to=34.3u
-let dip_mv = 1e3*(vref_unloaded - dip)
-print dip_mv
+  meas tran dip min v(vref) from=34.1u to=34.3u
+  let dip_mv = 1e3*(vref_unloaded - dip)
+  print dip_mv
+else
+  echo the operating point is false or off, VREF $&vref_unloaded V and vfilt $&filter_gap V from VREF_core, so no figure is printed
+end
 .endc
 .end
