@@ -26,7 +26,7 @@ xmt10 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58
 xmcr vcn vcn cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=9 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * input pair, 160/2.5 each side, weak inversion
-* Sized for offset (0.43 mV sigma over 12 seeds) and flicker; it sets most of the 52 nV/rtHz at 10 kHz.
+* Sized for offset (0.40 mV sigma over 12 seeds) and flicker; it sets most of the 37 nV/rtHz at 10 kHz.
 xmp1 n1 inp cs vss sky130_fd_pr__nfet_01v8 w=40 l=2.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmp2 n1 inp cs vss sky130_fd_pr__nfet_01v8 w=40 l=2.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xmp3 n1 inp cs vss sky130_fd_pr__nfet_01v8 w=40 l=2.5 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
