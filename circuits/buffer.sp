@@ -21,7 +21,7 @@ xmt9 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 
 xmt10 cs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NMOS cascode gate, a dense diode on the common source
-* It follows the input, so the pair keeps 0.12 to 0.19 V of VDS anywhere in 1.15 to 1.27 V. Its
+* It follows the input, so the pair keeps 0.15 to 0.21 V of VDS anywhere in 1.15 to 1.27 V. Its
 * 0.24 uA comes out of the tail, which leaves 3.6 uA in each side of the pair.
 xmcr vcn vcn cs vss sky130_fd_pr__nfet_01v8 w=0.42 l=9 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
