@@ -68,6 +68,7 @@ cw_b b vss 7.5f
 cw_y y vss 5f
 cw_f f vss 5f
 cw_vrefc vrefc vss 15f
+cw_vfilt vfilt vss 2.5f
 cw_vg vg vss 15f
 cw_vgf vgf vss 10f
 cw_dacp dacp vss 5f
