@@ -85,6 +85,8 @@ def search(offset_mv=0.0, open_r3=False):
     return Search(code, droop * 1e3, log)
 
 
+MIDDLE = 16
+
 # Node sets and options of every operating point of the whole analog part
 NODESET = decks.bench_file("operating_point.sp")
 CELSIUS = list(range(-40, 90, 5))
@@ -94,19 +96,20 @@ FILTER_MIDDLE = "v(xanalog.xfilter.rf7)"
 # A temperature whose operating point lands on a false point is solved again this far away
 NUDGES = (0.01, -0.01)
 
-Held = namedtuple("Held", "vref vrefc input_mv curve nudged")
+Held = namedtuple("Held", "vref vrefc input_mv curve nudged nodes")
 
 
 def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
     """{code: Held} with each code held in the ready state: VREF, VREF_core and V(B) - V(A) at the corner, the
-    sweep, and how many of its points had to be nudged.
+    sweep, how many of its points had to be nudged, and a .nodeset of every node of the point.
 
     res_xhigh_po lets Newton's method wander to kilovolts inside R_filt, where the kit's voltage coefficient
     makes the body negative, and accept that as converged, since vref is a node with no DC path beyond the
     filter. Every method of ngspice's tried (gmin, source stepping, tighter tolerances, a .dc continuation in
     temperature) lands on the same point at the same temperature, while 0.01 K away the true point is found.
     So each code is first solved at the corner from the partial node set, each temperature of the sweep then
-    from every node of that first solution, and a point that is still false is solved again 0.01 K away.
+    from every node of that first solution, and a point that is still false is solved again 0.01 K away, and
+    last from every node of code 16's point.
     """
     corner = float(os.environ["SIGNOFF_TEMP"])
     results = {}
@@ -115,13 +118,21 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
                 f"xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
                 "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f"]
         log = None
-        for nudge in (0.0, *NUDGES):
+        starts = [(NODESET, nudge) for nudge in (0.0, *NUDGES)]
+        if code != MIDDLE:
+            # Far from code 16 the partial node set can lead into a second state of the loop (the V-I loop railed,
+            # VREF_core near 0.8 V at ss_cold) that a start-up run does not reach; every node of code 16's point
+            # leads to the working one.
+            starts.append((None, 0.0))
+        for start, nudge in starts:
+            if start is None:
+                start = held([MIDDLE], offset_mv=offset_mv, open_r3=open_r3)[MIDDLE].nodes
             setting = [f"option temp = {corner + nudge:g}"] if nudge else []
-            deck = "\n".join([f"* VREF with code {code} held", *body, NODESET, ".control", *setting, "op",
+            deck = "\n".join([f"* VREF with code {code} held", *body, start, ".control", *setting, "op",
                               "let vref_v = v(vref)", "let vrefc_v = v(xanalog.vrefc)", f"let middle = {FILTER_MIDDLE}",
                               "let input_mv = (v(xanalog.b) - v(xanalog.a))*1e3", "print vref_v vrefc_v middle input_mv",
                               "print all", ".endc", ".end"])
-            log = _run_or_overflow(deck, f"held{code}")
+            log = run_or_overflow(deck, f"held{code}")
             if log is None:
                 continue
             found = decks.values(log)
@@ -130,10 +141,11 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
             if _sound(found["vref_v"], found["middle"]):
                 break
         else:
-            raise spice.SpiceError(f"the run with code {code} gave no sound operating point (a false point or an "
-                                   "overflow) at the corner or 0.01 K either side")
-        curve, nudged = _sweep(code, body, node_set(log)) if sweep else (None, 0)
-        results[code] = Held(found["vref_v"], found["vrefc_v"], found["input_mv"], curve, nudged)
+            raise spice.SpiceError(f"the run with code {code} gave no sound operating point (a false point, a second "
+                                   "state or an overflow) at the corner, 0.01 K either side, or from code 16's point")
+        nodes = node_set(log)
+        curve, nudged = _sweep(code, body, nodes) if sweep else (None, 0)
+        results[code] = Held(found["vref_v"], found["vrefc_v"], found["input_mv"], curve, nudged, nodes)
     return results
 
 
@@ -188,7 +200,7 @@ def _solve(code, body, node_set, temperatures):
         f"while k < {len(names)}", "let celsius = temps[k]", "option temp = $&celsius", "op",
         "let now = v(vref)", f"let middle = {FILTER_MIDDLE}", "echo sweep_point $&k $&now $&middle",
         "let k = k + 1", "end", ".endc", ".end"])
-    log = _run_or_overflow(deck, f"sweep{code}")
+    log = run_or_overflow(deck, f"sweep{code}")
     if log is None:
         return None
     rows = re.findall(r"(?m)^sweep_point (\S+) (\S+) (\S+)\s*$", log)
@@ -197,7 +209,7 @@ def _solve(code, body, node_set, temperatures):
     return {names[int(float(index))]: (float(vref), float(middle)) for index, vref, middle in rows}
 
 
-def _run_or_overflow(deck, name):
+def run_or_overflow(deck, name):
     """The run's log, or None when ngspice stopped on a number out of range inside a false point of res_xhigh_po.
 
     Any other error still raises.

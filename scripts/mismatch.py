@@ -4,18 +4,16 @@ import sys
 
 import calibration
 
-MIDDLE = 16
-
 
 def main():
     found = calibration.search()
     ideal, points = calibration.ideal_code(found.code)
-    if MIDDLE not in points:
-        points.update(calibration.held([MIDDLE]))
+    if calibration.MIDDLE not in points:
+        points.update(calibration.held([calibration.MIDDLE]))
     print(f"code = {found.code}")
     print(f"ideal_code = {ideal}")
     print(f"vref_cal_mv = {points[found.code].vref * 1e3:.6g}")
-    print(f"vref_raw_mv = {points[MIDDLE].vref * 1e3:.6g}")
+    print(f"vref_raw_mv = {points[calibration.MIDDLE].vref * 1e3:.6g}")
     return 0
 
 

@@ -18,11 +18,14 @@ def netlist():
 
 
 def main():
+    # The loop is probed from every node of a held operating point, which has its own retries for the false
+    # points of res_xhigh_po; the partial node set alone overflowed at ss_cold.
+    start = calibration.held([16])[16].nodes
     deck = "\n".join([
         "* V-I loop gain", decks.header(), netlist(), calibration.top(), decks.bench_file("idle_logic.sp"),
         calibration.ANALOG, calibration.LOAD,
         "xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code=16",
-        "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f", calibration.NODESET,
+        "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f", start,
         ".control", "ac dec 20 1 1g",
         "let vx1 = v(xanalog.xvi.fgate)", "let ix1 = i(v.xanalog.xvi.vprobe)",
         "alter v.xanalog.xvi.vprobe acmag=0", "alter i.xanalog.xvi.iprobe acmag=1",
@@ -31,8 +34,12 @@ def main():
         "wrdata loop.dat real(ac1.vx1) imag(ac1.vx1) real(ac1.ix1) imag(ac1.ix1) "
         "real(vx2) imag(vx2) real(ix2) imag(ix2)",
         ".endc", ".end"])
-    decks.run(deck, "vi_loop")
-    return loopgain.main()
+    log = calibration.run_or_overflow(deck, "vi_loop")
+    if log is None:
+        raise loopgain.LoopError("the V-I loop's operating point overflowed inside res_xhigh_po")
+    for name, value in loopgain.figures(decks.folder() / "loop.dat").items():
+        print(f"{name} = {value:.4g}")
+    return 0
 
 
 if __name__ == "__main__":

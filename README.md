@@ -1,14 +1,15 @@
 # asstrim
 
 asstrim is a curvature-corrected bandgap reference for the receive side of a SKY130 transceiver, designed at
-transistor level on the sky130A kit. It gives a VREF near 1.15 V to the receiver's ADC and synthesizer bias. At
+transistor level on the sky130A kit. It gives a VREF near 1.16 V to the receiver's ADC and synthesizer bias. At
 power-up it trims its own amplifier offset, then raises ready.
 
 An op-amp-forced PTAT core on pnp_05v5 junctions at a 1:8 emitter ratio sets a current, and an output branch adds a
 junction drop to it. A third junction, biased by a copy of VREF_core across a res_xhigh_po resistor, is differenced
-against a core junction through two R3 resistors, which removes most of the remaining bow. An RC filter takes the
-core's noise off VREF. A small state machine shorts the OTA inputs, finds the offset with a StrongARM latch and
-cancels it with a 5-bit current DAC.
+against a core junction through two R3 resistors, which removes part of the remaining bow. An RC filter takes the
+core's noise off VREF, and a unity-gain buffer drives the ADC's reference input from the filtered node. A small
+state machine runs a successive approximation on a 5-bit current DAC in the OTA: each trial runs the loop closed at
+its own code, then opens it with the inputs shorted and lets a StrongARM latch decide the sign.
 
 ```
  vdd ─┬─────────┬──────────┬──────────────┬──────────────┐
@@ -18,7 +19,8 @@ cancels it with a 5-bit current DAC.
       │         │          │              ├─ R3 ── a
      ─┴─        Q2 (8)     Q_out (1)      └─ R3 ── b
  OTA(+b, -a) ── hold switch ── vg (gates of M1 to M3) ── C_hold      start-up injector ── vg
- vrefc ── R_filt 10 MOhm (bypassed until ready) ── vref ── C_filt 10 pF ── ADC reference input
+ vrefc ── R_filt 10 MOhm (bypassed until ready) ── vfilt ── C_filt 30 pF
+ vfilt ── buffer (unity gain, C_out 20 pF) ── vref ── ADC reference input
  DAC ──> OTA first stage      latch(OTA out, copy of vg) ──> ctrl (SystemVerilog) ──> trim[4:0], ready
 ```
 
@@ -30,38 +32,59 @@ cancels it with a 5-bit current DAC.
 | clk | in | 5 MHz calibration clock, running from reset release until ready |
 | en | in | high to run; low powers the IP down at once, and the next rise repeats start-up and calibration |
 | rst_n | in | active-low reset, released at the end of the supply ramp |
-| vref | out | filtered reference; the load must draw no DC current (see Limitations) |
+| vref | out | buffered reference; drives a switched-capacitor ADC reference input (50 fF each 1 us is the bench load) |
 | ready | out | high once calibration is done and VREF has settled |
 | trim[4:0] | out | code chosen by the search, offset binary, 16 is zero |
 
 ## Results
 
-This is the first cut: every block is at transistor level and the whole circuit works at typical with the logic
-co-simulated, but the corners, mismatch and layout are not closed. Every figure below is on the schematic (no
-layout is drawn yet) and comes from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone, 9 minutes on
-8 cores). The list of what is still open, with the figure of each miss, is signoff/pending.
+The circuit works at every corner with the logic co-simulated, and the search finds the code at typical and over
+mismatch, but several rows of the start-up and the trim are still missed, and no layout is drawn yet. Every figure
+below is on the schematic and comes from `signoff sim` runs of 2026-12-25, one bench at a time, at the commit that
+carries this README. The CI run of the same commit repeats all of them (`bash .ci/run`, last line SIGNOFF OPEN).
+The list of what is still open, with the figure of each miss, is signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1508 V | 1.2671 V | 1.1524 V | met; at ss_cold only because the search went wrong |
-| Settling from the ramp's end (10 and 100 us ramps) | 40 us | 22.8 us | not settled | 22.8 us | missed at ss_cold |
-| Supply current once ready | 70 uA | 65.5 uA | | | met (typical only) |
-| Box coefficient after calibration | 40 ppm/C | 16.6 | 80.3 | 45.5 | missed at ss_cold and ff_hot |
-| Box coefficient, stretch | 12 ppm/C | 16.6 | | | missed (stretch) |
-| Sigma of VREF after calibration, 30 samples | 5 mV | 16.4 mV (27 samples) | | | not measured: 3 samples failed in ngspice, and the other 27 miss |
-| Sigma of VREF before calibration | | 19.8 mV (27 samples) | | | printed |
-| Output noise at 10 kHz | 250 nV/rtHz | 137 | 104 | 223 | met; stretch of 120 missed at tt and ff_hot |
-| Supply rejection at 1 kHz | 45 dB | 70.1 | 49.5 | 78.4 | met |
-| Core loop phase margin | 50 deg | 67.3 | 70.2 | 70.1 | met |
-| Offset trim reach | 8 mV | 9.56 | 10.06 | 9.88 | met |
-| Latch offset at the OTA input | 250 uV | -153 | 11.6 | -25.6 | met |
-| Latch offset, 30 samples, mean and 3 sigma | 250 uV | -240 to +164 (28 samples) | | | not measured: 2 samples failed in ngspice |
+| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1607 V | 1.1600 V | 1.1524 V | met |
+| Settling from the ramp's end (10 us ramp) | 40 us | 32.84 us | 32.84 us | 32.84 us | met |
+| Supply current once ready | 70 uA | 66.6 uA | | | met |
+| Box coefficient after calibration | 40 ppm/C | 7.58 | 15.18 | 29.56 | met |
+| Box coefficient, stretch | 12 ppm/C | 7.58 | | | met (stretch) |
+| Sigma of VREF after calibration | 5 mV | 3.25 mV (12 samples) | | | met in 12 samples; CI runs 30 |
+| Sigma of VREF before calibration | | 27.5 mV (12 samples) | | | printed |
+| Output noise at 10 kHz | 250 nV/rtHz | 59.9 | 48.8 | 86.2 | met, and the stretch of 120 |
+| Supply rejection at 1 kHz | 45 dB | 72.2 | 55.7 | 75.9 | met |
+| Core loop phase margin | 50 deg | 59.0 | 62.4 | 62.1 | met |
+| Offset trim reach | 8 mV | 9.68 | no value | 9.95 | missed at ss_cold (a second state at code 31) |
+| Latch offset at the OTA input | 250 uV | -27.4 | -19.7 | -35.2 | met |
+| Latch offset, 30 samples, 3 sigma | 250 uV | from the CI run | | | |
 | Logic bench failures | 0 | 0 | | | met |
-| Supply current with en low (project row) | 1 uA | | | 0.091 uA | met |
+
+Rows of the project's own, from the design review:
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Search code error, offsets of -7.8 to +7.8 mV | 1 code | 0 to 1 (3 of 5 offsets) | 1, and no value at -7.8 and -4.2 mV | 0 to 1, and 4 at +7.8 mV | missed at ss_cold and ff_hot |
+| VG droop in an open phase | 2 mV | -0.97 | -0.95 | -0.94 | met |
+| Peak of VREF_core before the search | 50 mV | 566 | 404 | 718 | missed |
+| VREF_core from its final value where the search begins | 1 mV | 0.0004 | 3.37 | | missed at ss_cold |
+| Start-up with +8 mV forced | 40 us | 32.84 | 32.84 | no value | missed at ff_hot |
+| Start-up with -8 mV forced | 40 us | 37.11 | no value | 32.84 | missed at ss_cold |
+| Box coefficient with +8 mV forced | 40 ppm/C | 92.0 | 137.6 | | missed |
+| Box coefficient with -8 mV forced | 40 ppm/C | no value | no value | no value | missed (a second state in the sweep) |
+| Trim step drift over temperature | 2% | no value | no value | no value | missed |
+| VREF error under the switched-capacitor load | 1.1 mV | 0.69 | 0.86 | 0.55 | met |
+| Kick left 700 ns after each sample | 0.56 mV | 0.14 | 0.19 | 0.06 | met |
+| Buffer phase margin, C_out alone and with 50 pF more | 60 deg | 77.2, 86.3 | 79.3, 86.8 | 70.0, 83.3 | met |
+| V-I loop phase margin | 50 deg | 64.2 | 62.2 | 69.6 | met |
+| Supply current with en low | 1 uA | | | 0.104 uA | met |
+| Bow after the best straight line (stretch) | 0.4 mV | 0.96 | 1.08 | 0.85 | missed (stretch) |
+| Bow with R3 open (printed) | | 1.98 | | | printed |
 | Verilog-A model, flow of the logic | | | | | not built |
 
-The fit of the junction (`make fit`, recorded in doc/fit.toml) gives eta = 5.49 and m = 0.0005 at tt, so
-W = R2/R3 = 4.49 and R2/R1 = 6.78.
+The start-up rows at the 100 us ramp, the code error at -4.2 and +3.6 mV at tt, and the latch offset over mismatch
+come from the CI run alone.
 
 ## Use
 
@@ -91,21 +114,24 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 
 ## Limitations
 
-- VREF has a 10 MOhm output resistance once ready (R_filt), so its load must be a gate. A switched-capacitor
-  reference input that averages 60 nA pulls VREF from 1.15 V to 0.54 V. A buffer after the filter is planned.
-- The OTA carries VREF's sensitivity to its own offset with a gain of about 15 (an operating point at tt with
-  +1 and -1 mV forced at the OTA gave -15.3 and -15.1), so any drift of the trim step over temperature reaches
-  VREF fifteen-fold.
-- VREF_core still runs to the supply for 2 to 8 us after the injector fires, because the OTA's bias wakes up only
-  after VG has been pulled to ground. The settle state of 64 cycles lets the search at ss_cold start after the
-  OTA has taken VG back (code 15, VREF 1.160 V, ready 29.2 us after the 10 us ramp), but the peak and settled-core
-  rows are missed.
-- The mismatch spread of VREF is 16.4 mV after calibration and 19.8 mV before it (27 samples), far above the 5 mV
-  limit. Most samples pick codes 15 to 17, so the spread comes from the core and its mirror, not from the OTA.
-  The cause has not been found yet.
-- The temperature sweeps of the held code can still land on a false operating point of res_xhigh_po with an
-  offset forced or R3 opened; such a run fails rather than enter a figure.
-- The start-up block draws 45 to 76 nA once the core runs.
-- The OTA draws about 27 uA, and the whole IP 65.5 uA at tt against the 70 uA limit.
-- The fit of eta and m (doc/fit.toml) asks for R2/R1 = 6.78 and R2/R3 = 4.49; the core still has the first-cut
-  7.5 and 4.17, which leaves a bow of 16.6 ppm/C at tt.
+- VREF_core still runs toward the supply for 2 to 8 us after the injector fires, because the OTA's bias wakes up
+  only after VG has been pulled to ground. The settle state of 64 cycles lets the search start after the OTA has
+  taken VG back at typical and at ss_cold, but at ff_hot with +8 mV of offset the core is not yet at its working
+  point when the search begins, the start-up sense fires in an open phase, and the search ends 4 codes off.
+- At ss_cold a held code far from 16 with the matching offset (code 28 with -7.8 mV, code 31 with -9 mV) has a
+  second operating point with the V-I loop railed and VREF_core near 0.8 V. A start-up run with -8 mV reaches the
+  working point (VREF_core 1.144 V), and the held-code runs start from code 16's point to find it, but the trim
+  bench at code 31 still lands in the second state.
+- The OTA carries VREF's sensitivity to its own offset with a gain of about 15, and the flat DAC's step drifts
+  about 6.7% over temperature, so a die trimmed far from code 16 misses the box coefficient (92 ppm/C at tt with
+  +8 mV). A unit that follows the input pair's gm was tried and is not in the circuit (doc/notes/dac-gm-tracking.md).
+- The successive approximation rounds down, so VREF after trim sits about half a step (4.5 mV) above its centred
+  value; the spread is the same.
+- The bow at tt is 0.96 mV, because the two R3 carry up to 1.2 uA of Q3's 7 uA and give its current an exponent
+  of 0.38. The counts of the junction fit (doc/fit.toml) rest on a flat current in Q3 and give 107 ppm/C, so the
+  core keeps its first-cut counts (doc/notes/third-junction-current.md).
+- At ss_cold the operating point of the whole analog part fails every ngspice method from the shared node set, and
+  a 6 ms transient takes its place (the `[spice]` setting in signoff/asstrim.toml). Benches check VREF and the
+  filter node and give no figure from a false point.
+- res_xhigh_po lands on false operating points inside R_filt now and then; the held-code runs solve such a point
+  again 0.01 K away (doc/notes/filter-false-point.md).
