@@ -112,48 +112,57 @@ V1 to V3. Figures below are on the schematic, from ``signoff sim`` runs named in
      - Start-up ran VREF_core to the rail (1.55 V at ss_cold through the search, 1.70 V at tt, 1.87 V at
        ff_hot), and at ss_cold the search ran on it and chose code 0.
      - blocking
-     - Settle is 64 cycles. The cause is the OTA waking 3.6 to 7.6 us after the injector has pulled VG to
-       ground; the hand-over is not yet mended.
-     - The project rows startup_peak and startup_settled at every corner and both ramps (open), startup.
+     - Settle is 64 cycles, and the search now chooses code 15 at ss_cold. The cause is the OTA waking 3.6
+       to 7.6 us after the injector has pulled VG to ground; three recorded attempts at the hand-over did
+       not mend it, and the peak is still 404 to 718 mV.
+     - The project rows startup_peak and startup_settled at every corner and both ramps (open), startup,
+       startup_offset_p8 and startup_offset_n8.
    * - L3
      - The DAC step drifted 6.7% over temperature, which G carries into a trimmed die's box coefficient.
      - serious
-     - Not yet landed: a unit from an auxiliary pair at the input pair's density brings it to 2.6% at tt.
-     - The trim bench's step at three temperatures; box_tc_offset_p8 and box_tc_offset_n8 (open).
+     - Not mended: two passes at a unit from an auxiliary pair at the input pair's density reached 2.6% at
+       tt at best and did not hold code 31 at ss_cold, so the flat DAC stays.
+     - The project row trim_step_drift; box_tc_offset_p8 and box_tc_offset_n8 (all open).
    * - L4
      - A charge-drawing ADC input pulls VREF from 1.15 to 0.54 V through R_filt.
      - serious
-     - Not yet landed: a unity-gain buffer after the filter.
-     - Later, with the switched-capacitor load.
+     - A telescopic cascode follower after the filter, 7.4 uA of tail, C_out of 19.7 pF.
+     - The project rows vref_sc_error and vref_sc_kick (0.69 and 0.14 mV at tt), buffer_phase_margin
+       and buffer_phase_margin_load; the startup bench carries the switched-capacitor load.
    * - L5
      - Noise at ff_hot left no room for the buffer.
      - serious
-     - Not yet landed: C_filt of 30 pF.
-     - The noise bench at every corner.
+     - C_filt of 30 pF; the buffer's input pair is sized for noise.
+     - noise_10k at every corner: 59.9, 48.8 and 86.2 nV/rtHz, under the 120 stretch.
    * - L6
      - VG drooped 25 mV over the 8 us open search at ff_hot.
      - serious
-     - The loop is open only 0.8 us a trial (L1's fix), and VG is restored in every closed phase.
-     - The project row hold_droop at every corner: -0.54, -0.48 and +1.41 mV at tt, ss_cold and ff_hot.
+     - The loop is open only 0.8 us a trial (L1's fix), VG is restored in every closed phase, and the hold
+       switches are 0.35 um long, because 0.15 um ones leaked 30 nA at ff_hot.
+     - The project row hold_droop at every corner: -0.97, -0.95 and -0.94 mV at tt, ss_cold and ff_hot.
    * - L7
      - A 6.5 mV step at -40 C in the ff_hot sweep.
      - serious
-     - A real state: at ff, 1.98 V, -40 C the sense's trip sits at the running core's own VREF_core and
-       half turns the injector on. Not yet mended.
-     - The tempco bench at ff_hot (box_tc, open there).
+     - A real state: at ff, 1.98 V, -40 C the sense's trip sat at the running core's own VREF_core and
+       half turned the injector on. The injector now lets go only when VREF_core is above its trip and a
+       copy of M1's current shows the core running, and the trip sits at 0.43 to 0.62 V.
+     - The tempco bench at ff_hot: 29.56 ppm/C, with the -40 C point on the curve.
    * - L8
      - 5 of 60 mismatch runs gave no value.
      - serious
-     - Held points start from every node of the corner's solution, and a point still false inside R_filt
-       is solved again 0.01 K away (doc/notes/filter-false-point.md).
-     - vref_sigma with all 30 samples; comparator_offset_mismatch (open).
+     - Held points start from every node of the corner's solution, a point still false inside R_filt or
+       an overflow is solved again 0.01 K away, and the comparator bench starts from the closed loop's
+       full node set (doc/notes/filter-false-point.md, doc/notes/latch-offset-bench.md).
+     - vref_sigma and comparator_offset_mismatch with all 30 samples.
    * - L9
      - Smaller items: fitted counts not in the core, the OTA's 27 uA, benches with B-sources, no margin rows
        for the V-I loop and the buffer.
      - minor
      - The fitted counts were tried and give 107 ppm/C at tt, because the fit assumes a flat current in
-       Q3 (doc/notes/third-junction-current.md); the first-cut counts stay. The V-I loop's margin is a row.
-     - vi_phase_margin; supply_current.
+       Q3 (doc/notes/third-junction-current.md); the first-cut counts stay. The trim and comparator
+       benches run on the whole analog part with held codes. The V-I loop's margin is a row, and every
+       schematic carries estimated wire loads.
+     - trim_range, comparator_offset, vi_phase_margin; supply_current.
    * - L10
      - The correction removed only half of the bow (1.21 mV at tt).
      - serious
@@ -173,8 +182,9 @@ V1 to V3. Figures below are on the schematic, from ``signoff sim`` runs named in
    * - V3
      - The supply budget rested on an unsized cut of the OTA.
      - serious
-     - Not yet done.
-     - supply_current with the buffer in, phase_margin and psrr_1k at every corner.
+     - The OTA's second stage runs at 6 uA instead of 13.5, with a nulling resistor of one unit to keep
+       the margin; the IP draws 66.6 uA at tt with the buffer in.
+     - supply_current, phase_margin (59.0, 62.4, 62.1 deg) and psrr_1k (72.2, 55.7, 75.9 dB).
 
 Changes made during the first cut
 ---------------------------------

@@ -1,5 +1,8 @@
 # Injector drive at ss_cold and ff_hot
 
+This note is about the first cut's injector. The sense has since changed twice (the notes on the start-up trip and
+on the start-up sense at cold), and the injector is now an NMOS of 1/1 whose gate a NOR drives.
+
 The injector is an NMOS (Mi) on VG whose gate is fed from vdd through an arm switch, one LVT diode and a PMOS sense device on VREF_core. An NMOS on VREF_core and the pd disarm device ground the gate.
 
 ## What failed
