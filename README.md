@@ -40,51 +40,53 @@ its own code, then opens it with the inputs shorted and lets a StrongARM latch d
 
 The circuit works at every corner with the logic co-simulated, and the search finds the code at typical and over
 mismatch, but several rows of the start-up and the trim are still missed, and no layout is drawn yet. Every figure
-below is on the schematic and comes from `signoff sim` runs of 2026-12-25, one bench at a time, at the commit that
-carries this README. The CI run of the same commit repeats all of them (`bash .ci/run`, last line SIGNOFF OPEN).
-The list of what is still open, with the figure of each miss, is signoff/pending.
+below is on the schematic and comes from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone, 34 minutes on
+8 cores), unless a cell names a `signoff sim` run. The list of what is still open, with the figure of each miss, is
+signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1607 V | 1.1600 V | 1.1524 V | met |
-| Settling from the ramp's end (10 us ramp) | 40 us | 32.84 us | 32.84 us | 32.84 us | met |
+| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1612 V | 1.1608 V | 1.1515 V | met |
+| Settling from the ramp's end, 10 us ramp | 40 us | 32.84 us | 32.84 us | 32.84 us | met |
+| Settling from the ramp's end, 100 us ramp | 40 us | 32.84 us | 32.84 us | no value | missed at ff_hot |
 | Supply current once ready | 70 uA | 66.6 uA | | | met |
-| Box coefficient after calibration | 40 ppm/C | 7.58 | 15.18 | 29.56 | met |
+| Box coefficient after calibration | 40 ppm/C | 7.58 | 15.18 | 29.49 | met |
 | Box coefficient, stretch | 12 ppm/C | 7.58 | | | met (stretch) |
-| Sigma of VREF after calibration | 5 mV | 3.25 mV (12 samples) | | | met in 12 samples; CI runs 30 |
-| Sigma of VREF before calibration | | 27.5 mV (12 samples) | | | printed |
+| Sigma of VREF after calibration, 30 samples | 5 mV | 4.20 mV | | | met |
+| Sigma of VREF before calibration, 30 samples | | 20.5 mV | | | printed |
 | Output noise at 10 kHz | 250 nV/rtHz | 59.9 | 48.8 | 86.2 | met, and the stretch of 120 |
 | Supply rejection at 1 kHz | 45 dB | 72.2 | 55.7 | 75.9 | met |
 | Core loop phase margin | 50 deg | 59.0 | 62.4 | 62.1 | met |
 | Offset trim reach | 8 mV | 9.68 | no value | 9.95 | missed at ss_cold (a second state at code 31) |
-| Latch offset at the OTA input | 250 uV | -27.4 | -19.7 | -35.2 | met |
-| Latch offset, 30 samples, 3 sigma | 250 uV | from the CI run | | | |
+| Latch offset at the OTA input | 250 uV | -27.4 | -19.8 | -35.2 | met |
+| Latch offset, 30 samples, mean and 3 sigma | 250 uV | -35.7 to -15.7 | | | met |
 | Logic bench failures | 0 | 0 | | | met |
+
+In the 30 mismatch samples the search chose the ideal code 13 times and one code below it 17 times (codes 11 to
+19), because a successive approximation rounds down. VREF after trim spans 1148.4 to 1164.8 mV.
 
 Rows of the project's own, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Search code error, offsets of -7.8 to +7.8 mV | 1 code | 0 to 1 (3 of 5 offsets) | 1, and no value at -7.8 and -4.2 mV | 0 to 1, and 4 at +7.8 mV | missed at ss_cold and ff_hot |
+| Search code error, offsets of -7.8 to +7.8 mV | 1 code | 0 to 1 | 1, and no value at -7.8 and -4.2 mV | 0 to 1, and 4 at +7.8 mV | missed at ss_cold and ff_hot |
 | VG droop in an open phase | 2 mV | -0.97 | -0.95 | -0.94 | met |
-| Peak of VREF_core before the search | 50 mV | 566 | 404 | 718 | missed |
-| VREF_core from its final value where the search begins | 1 mV | 0.0004 | 3.37 | | missed at ss_cold |
+| Peak of VREF_core before the search, both ramps | 50 mV | 581 | 424 | 733 | missed |
+| VREF_core from its final value where the search begins | 1 mV | 0.03 | 3.54 | -0.44, and 245 with the 100 us ramp | missed at ss_cold and ff_hot |
 | Start-up with +8 mV forced | 40 us | 32.84 | 32.84 | no value | missed at ff_hot |
-| Start-up with -8 mV forced | 40 us | 37.11 | no value | 32.84 | missed at ss_cold |
-| Box coefficient with +8 mV forced | 40 ppm/C | 92.0 | 137.6 | | missed |
+| Start-up with -8 mV forced | 40 us | 32.84 | no value | 32.84 | missed at ss_cold |
+| Box coefficient with +8 mV forced | 40 ppm/C | 92.0 | 137.6 | 44.1 | missed |
 | Box coefficient with -8 mV forced | 40 ppm/C | no value | no value | no value | missed (a second state in the sweep) |
 | Trim step drift over temperature | 2% | no value | no value | no value | missed |
 | VREF error under the switched-capacitor load | 1.1 mV | 0.69 | 0.86 | 0.55 | met |
 | Kick left 700 ns after each sample | 0.56 mV | 0.14 | 0.19 | 0.06 | met |
-| Buffer phase margin, C_out alone and with 50 pF more | 60 deg | 77.2, 86.3 | 79.3, 86.8 | 70.0, 83.3 | met |
+| Buffer phase margin, C_out alone | 60 deg | 77.2 | 79.3 | 70.0 | met |
+| Buffer phase margin, 50 pF more | 60 deg | 86.3 | 86.8 | 83.3 | met |
 | V-I loop phase margin | 50 deg | 64.2 | 62.2 | 69.6 | met |
-| Supply current with en low | 1 uA | | | 0.104 uA | met |
-| Bow after the best straight line (stretch) | 0.4 mV | 0.96 | 1.08 | 0.85 | missed (stretch) |
-| Bow with R3 open (printed) | | 1.98 | | | printed |
+| Supply current with en low | 1 uA | | | 0.113 uA | met |
+| Bow after the best straight line (stretch) | 0.4 mV | 0.96 | | | missed (stretch) |
+| Box coefficient and bow with R3 open (printed) | | 223 ppm/C, 1.98 mV | | | printed |
 | Verilog-A model, flow of the logic | | | | | not built |
-
-The start-up rows at the 100 us ramp, the code error at -4.2 and +3.6 mV at tt, and the latch offset over mismatch
-come from the CI run alone.
 
 ## Use
 
