@@ -62,7 +62,7 @@ signoff/pending.
 | Latch offset, 30 samples, mean and 3 sigma | 250 uV | -35.7 to -15.7 | | | met |
 | Logic bench failures | 0 | 0 | | | met |
 
-In the 30 mismatch samples the search chose the ideal code 13 times and one code below it 17 times (codes 11 to
+In the 30 mismatch samples the search chose the ideal code 11 times and one code below it 19 times (codes 11 to
 19), because a successive approximation rounds down. VREF after trim spans 1148.4 to 1164.8 mV.
 
 Rows of the project's own, from the design review:
