@@ -40,7 +40,7 @@ its own code, then opens it with the inputs shorted and lets a StrongARM latch d
 
 The circuit works at every corner with the logic co-simulated, and the search finds the code at typical and over
 mismatch, but several rows of the start-up and the trim are still missed, and no layout is drawn yet. Every figure
-below is on the schematic and comes from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone, 34 minutes on
+below is on the schematic and comes from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone, 28 minutes on
 8 cores), unless a cell names a `signoff sim` run. The list of what is still open, with the figure of each miss, is
 signoff/pending.
 
