@@ -98,6 +98,9 @@ NUDGES = (0.01, -0.01)
 
 Held = namedtuple("Held", "vref vrefc input_mv curve nudged nodes")
 
+# Every node of code 16's held point, by (offset_mv, open_r3), solved once a run
+_middle_nodes = {}
+
 
 def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
     """{code: Held} with each code held in the ready state: VREF, VREF_core and V(B) - V(A) at the corner, the
@@ -126,7 +129,7 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
             starts.append((None, 0.0))
         for start, nudge in starts:
             if start is None:
-                start = held([MIDDLE], offset_mv=offset_mv, open_r3=open_r3)[MIDDLE].nodes
+                start = _middle_start(offset_mv, open_r3)
             setting = [f"option temp = {corner + nudge:g}"] if nudge else []
             deck = "\n".join([f"* VREF with code {code} held", *body, start, ".control", *setting, "op",
                               "let vref_v = v(vref)", "let vrefc_v = v(xanalog.vrefc)", f"let middle = {FILTER_MIDDLE}",
@@ -144,9 +147,17 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
             raise spice.SpiceError(f"the run with code {code} gave no sound operating point (a false point, a second "
                                    "state or an overflow) at the corner, 0.01 K either side, or from code 16's point")
         nodes = node_set(log)
+        if code == MIDDLE:
+            _middle_nodes[(offset_mv, open_r3)] = nodes
         curve, nudged = _sweep(code, body, nodes) if sweep else (None, 0)
         results[code] = Held(found["vref_v"], found["vrefc_v"], found["input_mv"], curve, nudged, nodes)
     return results
+
+
+def _middle_start(offset_mv, open_r3):
+    if (offset_mv, open_r3) not in _middle_nodes:
+        held([MIDDLE], offset_mv=offset_mv, open_r3=open_r3)
+    return _middle_nodes[(offset_mv, open_r3)]
 
 
 def _sound(vref, middle):

@@ -16,9 +16,11 @@ import spice
 import trim
 
 CODE = 16
+CLOCK = 200e-9
+# The logic opens the loop in a trial's count 12 and holds lclk high through count 15.
 OPEN = 100e-9
-STROBE = 900e-9
-STOP = 1.1e-6
+STROBE = OPEN + 3 * CLOCK
+STOP = STROBE + CLOCK
 # the window of trial inputs, either side of the balance, and the number of halvings
 WINDOW = 500e-6
 HALVINGS = 7
@@ -32,7 +34,7 @@ DRIVERS = [
     "vready rdy 0 0",
     f"vcal cal 0 pwl(0 0 {OPEN:g} 0 {OPEN + 2e-9:g} {{vdd}})",
     f"vsrch srch 0 pwl(0 0 {OPEN:g} 0 {OPEN + 2e-9:g} {{vdd}})",
-    f"vlclk lclk 0 pwl(0 0 {STROBE:g} 0 {STROBE + 2e-9:g} {{vdd}} {STROBE + 100e-9:g} {{vdd}} {STROBE + 102e-9:g} 0)",
+    f"vlclk lclk 0 pwl(0 0 {STROBE:g} 0 {STROBE + 2e-9:g} {{vdd}} {STOP:g} {{vdd}} {STOP + 2e-9:g} 0)",
 ]
 
 

@@ -13,7 +13,7 @@ import calibration
 import decks
 import spice
 
-MIDDLE = 16
+MIDDLE = calibration.MIDDLE
 NOMINAL_STEP = 0.6e-3
 
 # (code, temperature); None is the corner's own temperature. The reach and the step over temperature are

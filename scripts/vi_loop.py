@@ -20,7 +20,7 @@ def netlist():
 def main():
     # The loop is probed from every node of a held operating point, which has its own retries for the false
     # points of res_xhigh_po; the partial node set alone overflowed at ss_cold.
-    start = calibration.held([16])[16].nodes
+    start = calibration.held([calibration.MIDDLE])[calibration.MIDDLE].nodes
     deck = "\n".join([
         "* V-I loop gain", decks.header(), netlist(), calibration.top(), decks.bench_file("idle_logic.sp"),
         calibration.ANALOG, calibration.LOAD,
