@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/asstrim.toml
 
-.PHONY: all gmid fit test startup signoff clean
+.PHONY: all gmid fit test startup signoff clean layout layout-png
 
 all: rtl
 
@@ -22,6 +22,15 @@ fit:
 test: rtl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -s logic-bench
+
+# Core layout, and its picture in doc/ (KLayout's Python renders it)
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+
+layout:
+	$(PYTHON) layout/core.py build/gds/core.gds
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render.py build/gds/core.gds doc/core-layout.png 1600
 
 # Whole-circuit start-up at typical
 startup: rtl

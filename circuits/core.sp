@@ -149,11 +149,4 @@ xrf32 rf31 vss vss sky130_fd_pr__res_xhigh_po w=2 l=20
 xrd1 vss vss vss sky130_fd_pr__res_xhigh_po w=2 l=20
 xrd2 vss vss vss sky130_fd_pr__res_xhigh_po w=2 l=20
 
-* Wire loads inside the core, estimated until it is drawn
-* e2 joins the eight Q2 emitters across the array to R1, and eout joins Q_out to R2, about 100 and 60 um
-* of met1 at 0.05 fF/um. The resistor strings' own hops are a few micrometres, under 0.5 fF each beside
-* the kit's parasitic capacitance of every unit, and are left out.
-cw_e2 e2 vss 5f
-cw_eout eout vss 3f
-
 .ends core
