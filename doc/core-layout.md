@@ -5,7 +5,7 @@
 The picture is made by `make layout-png` (layout/render.py on the GDS that layout/core.py writes).
 
 The core is drawn by layout/core.py with gdstk, and `make layout` writes it to build/gds/core.gds. It is
-219.8 um by 74.1 um (16,292 um^2). The kit's fixed PNP cell sits in a 5 by 7 array above one row of 86
+218.0 um by 74.1 um (16,158 um^2). The kit's fixed PNP cell sits in a 5 by 7 array above one row of 86
 res_xhigh_po units, and every wire is drawn by the script on li, met1 and met2.
 
 ## PNP array
@@ -66,6 +66,10 @@ From `signoff run signoff/core.toml`, on the extracted layout:
 | LVS | 121 devices and 6 ports match |
 | Wiring capacitance | 458 fF |
 | VREF_core with ideal branch currents | 1.1545 V at tt, 1.1523 V at ss_cold, 1.1547 V at ff_hot |
+
+With the extracted core in place of its schematic, `signoff sim signoff/asstrim.toml tempco --corner tt` gives a
+box coefficient of 7.581 ppm/C and VREF of 1.16115 V, against 7.5809 ppm/C and 1.16116 V from the same bench with
+`--schematic`. The bow moves from 0.962 to 0.965 mV. The other blocks are still schematics in both runs.
 
 The wiring loads the core's nets with 47 fF (a), 52 fF (b), 58 fF (e2), 37 fF (eout) and 54 fF (y), in total
 to vss and to the other nets, mostly along the tracks that run the length of the row.
