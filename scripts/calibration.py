@@ -47,7 +47,9 @@ def cells(offset_mv, open_r3):
         value = offset_mv if isinstance(offset_mv, str) else f"{offset_mv * 1e-3:g}"
         text = edit(text, "ota", r"(?im)^(\.ends\b)", f"vforced gp_forced gp {value}\n\\1", "force an offset")
     if open_r3:
-        text = edit(text, "core", r"(?im)^(x\S*r3\S*\s.*sky130_fd_pr__res_xhigh_po.*)$", r"* \1 (open)", "open R3")
+        # The units at y open both R3 strings. Found by net, because the extracted core's devices are numbered.
+        text = edit(text, "core", r"(?im)^(x\S*\s+(?:y\s+\S+|\S+\s+y)\s+\S+\s+sky130_fd_pr__res_xhigh_po\b.*)$",
+                    r"* \1 (open)", "open R3")
     return text
 
 
