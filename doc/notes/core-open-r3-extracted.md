@@ -17,5 +17,5 @@ nets keep their names (a, b, y and the other ports), so the R3 units can still b
 
 The benches now match the units with y at either end, with the pattern
 `(?im)^(x\S*\s+(?:y\s+\S+|\S+\s+y)\s+\S+\s+sky130_fd_pr__res_xhigh_po\b.*)$`, and find the ten units at y in
-both netlists (xr3aa1 to xr3aa5 and xr3ba1 to xr3ba5 in the schematic, ten X devices in the extracted one),
+both netlists (xr3aa1 to xr3aa5 and xr3ba1 to xr3ba5 in the schematic, ten X devices in the extracted one).
 This opens both R3 strings, and leaves the other twenty units hanging from a and b with no current.
