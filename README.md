@@ -57,7 +57,7 @@ signoff/pending.
 | Output noise at 10 kHz | 250 nV/rtHz | 59.9 | 48.8 | 86.2 | met, and the stretch of 120 |
 | Supply rejection at 1 kHz | 45 dB | 72.2 | 55.7 | 75.9 | met |
 | Core loop phase margin | 50 deg | 59.0 | 62.4 | 62.1 | met |
-| Offset trim reach | 8 mV | 9.68 | no value | 9.95 | missed at ss_cold (a second state at code 31) |
+| Offset trim reach | 8 mV | 9.68 | 10.73 (`signoff sim`) | 9.95 | met |
 | Latch offset at the OTA input | 250 uV | -27.4 | -19.8 | -35.2 | met |
 | Latch offset, 30 samples, mean and 3 sigma | 250 uV | -35.7 to -15.7 | | | met |
 | Logic bench failures | 0 | 0 | | | met |
@@ -69,15 +69,15 @@ Rows of the project's own, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Search code error, offsets of -7.8 to +7.8 mV | 1 code | 0 to 1 | 1, and no value at -7.8 and -4.2 mV | 0 to 1, and 4 at +7.8 mV | missed at ss_cold and ff_hot |
+| Search code error, offsets of -7.8 to +7.8 mV | 1 code | 0 to 1 | 0 to 1 (`signoff sim`) | 0 to 1, and 4 at +7.8 mV | missed at ff_hot |
 | VG droop in an open phase | 2 mV | -0.97 | -0.95 | -0.94 | met |
 | Peak of VREF_core before the search, both ramps | 50 mV | 581 | 424 | 733 | missed |
 | VREF_core from its final value where the search begins | 1 mV | 0.03 | 3.54 | -0.44, and 245 with the 100 us ramp | missed at ss_cold and ff_hot |
 | Start-up with +8 mV forced | 40 us | 32.84 | 32.84 | no value | missed at ff_hot |
-| Start-up with -8 mV forced | 40 us | 32.84 | no value | 32.84 | missed at ss_cold |
+| Start-up with -8 mV forced | 40 us | 32.84 | no value (VREF 0.51% low at ready, `signoff sim`) | 32.84 | missed at ss_cold |
 | Box coefficient with +8 mV forced | 40 ppm/C | 92.0 | 137.6 | 44.1 | missed |
-| Box coefficient with -8 mV forced | 40 ppm/C | no value | no value | no value | missed (a second state in the sweep) |
-| Trim step drift over temperature | 2% | no value | no value | no value | missed |
+| Box coefficient with -8 mV forced | 40 ppm/C | 152.7 (`signoff sim`) | not run | not run | missed |
+| Trim step drift over temperature | 2% | no value | 15.3 (`signoff sim`) | no value | missed |
 | VREF error under the switched-capacitor load | 1.1 mV | 0.69 | 0.86 | 0.55 | met |
 | Kick left 700 ns after each sample | 0.56 mV | 0.14 | 0.19 | 0.06 | met |
 | Buffer phase margin, C_out alone | 60 deg | 77.2 | 79.3 | 70.0 | met |
@@ -120,13 +120,15 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
   only after VG has been pulled to ground. The settle state of 64 cycles lets the search start after the OTA has
   taken VG back at typical and at ss_cold, but at ff_hot with +8 mV of offset the core is not yet at its working
   point when the search begins, the start-up sense fires in an open phase, and the search ends 4 codes off.
-- At ss_cold a held code far from 16 with the matching offset (code 28 with -7.8 mV, code 31 with -9 mV) has a
-  second operating point with the V-I loop railed and VREF_core near 0.8 V. A start-up run with -8 mV reaches the
-  working point (VREF_core 1.144 V), and the held-code runs start from code 16's point to find it, but the trim
-  bench at code 31 still lands in the second state.
+- The trim DAC's current is flat while the OTA's bias follows VG, so a high code held with a starved bias used to
+  hold the loop in low states (VREF_core 0.78 to 0.92 V at ss_cold). The OTA now limits what the DAC sources into
+  its folding node and turns the excess into the dacn mirror (doc/notes/vi-second-state.md). The trim step bench
+  still refuses code 31 at -40 C at tt and ff_hot, where the step is large enough to leave 2.3 and 3.1 mV at the
+  OTA input against its 2 mV check.
 - The OTA carries VREF's sensitivity to its own offset with a gain of about 15, and the flat DAC's step drifts
-  about 6.7% over temperature, so a die trimmed far from code 16 misses the box coefficient (92 ppm/C at tt with
-  +8 mV). A unit that follows the input pair's gm was tried and is not in the circuit (doc/notes/dac-gm-tracking.md).
+  10 to 15% over temperature (trim step bench, `signoff sim`), so a die trimmed far from code 16 misses the box
+  coefficient (92 ppm/C at tt with +8 mV, 152.7 with -8 mV). A unit that follows the input pair's gm was tried and
+  is not in the circuit (doc/notes/dac-gm-tracking.md).
 - The successive approximation rounds down, so VREF after trim sits about half a step (4.5 mV) above its centred
   value; the spread is the same.
 - The bow at tt is 0.96 mV, because the two R3 carry up to 1.2 uA of Q3's 7 uA and give its current an exponent

@@ -87,6 +87,8 @@ without the start-up injector (VG never falls below 0.19 V), and is within 1 mV 
 | tempco, tt | box coefficient 7.58 ppm/C, code 15, as before |
 | tempco_offset_n8, tt | a value again: 152.7 ppm/C at code 28 (VREF 1.1395 to 1.1615 V), which is the step's drift |
 | vi_loop, psrr and noise, tt | phase margin 64.1 deg, rejection at 1 kHz 72.2 dB, noise at 10 kHz 59.9 nV/rtHz |
+| startup, tt, 10 us ramp | supply current 66.59 uA, settled 32.84 us from the ramp's end, code 15 |
+| startup_offset_n8, ss_cold, 10 us ramp | code 28, and its held point now solves (VREF 1.1438 V); VREF is 1.1376 V when ready rises, 0.51% low, so no settle time, with the same transient as before the change |
 
 With the reach points that the bench printed, its own figures give a step drift of 11.7% at tt (715.7, 640.7 and
 609.6 uV) and 10.5% at ff_hot (752.7, 681.2 and 658.4 uV). The code-31 point at -40 C and tt is the same with xmlim at
