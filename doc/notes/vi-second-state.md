@@ -73,7 +73,7 @@ With attempt 3 xmlim can pass about 1.6 times the DAC's code-31 current at ss_co
 the same with xmlim at 8/2 (VREF_core 1.11944 V both ways), so the limit does not touch the trim in normal operation.
 Once the stage's bias falls below about 60% the DAC is cut, and the excess lifts dacp until xmfb turns it into the
 dacn mirror, which pulls it out of foldb. A starved stage therefore sees the DAC pull VG down. A transient from the
-old low state with every node held there (code 31, -9 mV, ss_cold, .ic of all 433 nodes) leaves it within 3 us,
+old low state with every node held there (code 31, -9 mV, ss_cold, .ic of all 433 nodes) is at 0.907 V after 5 us,
 without the start-up injector (VG never falls below 0.19 V), and is within 1 mV of 1.119 V from 30 us on.
 
 ## Results with attempt 3
