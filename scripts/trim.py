@@ -25,7 +25,9 @@ POINTS = REACH + OVER_TEMPERATURE
 # an operating point outside these is a false one of res_xhigh_po, or the injector holding VG
 VREF_RANGE = (1.05, 1.30)
 MAX_GAP = 1e-3
-MAX_INPUT = 2e-3
+# A settled loop at code 0 or 31 away from 27 C keeps what the forced offset does not cancel, a few millivolts
+# when the step drifts; past 5 mV the OTA is not balancing.
+MAX_INPUT = 5e-3
 MAX_VI_ERROR = 50e-3
 
 

@@ -52,7 +52,7 @@ def test_false_points_fail():
         trim.check(point)
     code, celsius, input_v, vrefc, vi_error, gap = good[2]
     for bad in [(code, celsius, input_v, 0.92, vi_error, gap), (code, celsius, input_v, vrefc, 0.2, gap),
-                (code, celsius, 3e-3, vrefc, vi_error, gap), (code, celsius, input_v, vrefc, vi_error, 5e-3)]:
+                (code, celsius, 6e-3, vrefc, vi_error, gap), (code, celsius, input_v, vrefc, vi_error, 5e-3)]:
         with pytest.raises(spice.SpiceError):
             trim.check(bad)
 
