@@ -51,7 +51,7 @@ xtrim4 t4_b vss vss vdd vdd trim4 sky130_fd_sc_hd__inv_1
 xcore a b vrefc y f vss core
 xmirror vdd vg vgf a b vrefc y pd_b mirror
 xvi vdd vss vrefc f vgf vg pd_b vi
-xstartup vdd vss vg vrefc pd pd_b startup
+xstartup vdd vss vg vrefc b pd pd_b startup
 xfilter vrefc vfilt byp byp_b pd vss filter
 xbuffer vdd vss vfilt vref vref vg pd buffer
 

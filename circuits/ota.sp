@@ -18,6 +18,17 @@ xmpc nbc vgb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78
 xmnbc nbc nbc nw vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 ad=0.464 as=0.464 pd=3.78 ps=3.78
 xmnw nw nw vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
+* bias start: while a copy of xmbias outruns two nbias sinks, det rises, a follower fed from VG
+* charges nbias (about 30 pF of sink gates) and pbias is pulled down with it. Left alone, nbias took 3.6
+* to 7.6 us to wake and pbias fell last, so the second stage could only sink.
+xmsc det vgb vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=8 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmsd1 det nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmsd2 det nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmss ns vgb vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmsf ns det nbias vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmsq pq det vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsr pbias nbias pq vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * tail, 5 uA, weak inversion so that 0.1 V of VSD is enough at ss, 1.62 V, -40 C
 xmt1 cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmt2 cs pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
