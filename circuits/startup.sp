@@ -63,12 +63,13 @@ xmdis arm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 * VR sits 37 to 88 mV above the working VG over corners and -40 to 85 C, except at ff, 1.98 V, -40 C,
 * where it is 9 mV below and the clamp holds the core slightly above its current until the sense lets go.
 xmrep vr vr vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=8 nf=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
-xrrep1 vr rrep vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-xrrep2 rrep rren vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-xmren rren arm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The switch sits above the resistor, so the resistor's nodes keep a path to vss while disarmed.
+xmren vr arm rtop vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrrep1 rtop rrep vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+xrrep2 rrep vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
 xmvr vr arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Clamp comparator, about 1.7 uA at tt
+* Clamp comparator, about 1.5 uA at tt
 xmkt ct vr vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=8 nf=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
 xmkg cd vg ct ct sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkr clamp vr ct ct sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -83,18 +84,8 @@ xmi vg clamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8
 
 * Nudge on B while clamping
 * It pulls B below A, so an OTA whose Miller node was dragged down with VG before it had bias
-* unwinds in under 2 us at ss_cold, against about 5 us without it.
+* unwinds sooner.
 xmnudge b clamp vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-
-* Precharge of VREF_core while armed, up to about one NMOS threshold
-* C_filt sits on VREF_core until ready, and M3 alone takes 3 to 5 us to charge it.
-xmpu pcd arm_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpn pcd vrefc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg1 pcg pcd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg2 pcg arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg3 pcg pcd pcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmg4 pcm arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmpc vrefc pcg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Wire loads: the block is about 30 um across, so its nets are under 2 fF beside the 20 um long devices' own
 * capacitance; vg, vrefc and b carry their loads in the top level.
