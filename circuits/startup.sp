@@ -59,17 +59,22 @@ xmi3p arm_b arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.1
 xmdisp narm pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xmdis arm pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Clamp level: a quarter of M1 at about half its density, from a resistor while armed
-* VR sits 37 to 88 mV above the working VG over corners and -40 to 85 C, except at ff, 1.98 V, -40 C,
-* where it is 9 mV below and the clamp holds the core slightly above its current until the sense lets go.
+* Clamp level: a quarter of M1 at about half its density, fed by a long NMOS string while armed
+* VR sits 18 to 148 mV above the working VG over corners and -40 to 85 C, except at ff, 1.98 V, -40 C,
+* where it is 14 mV below and the clamp holds the core slightly above its current until the sense lets go.
+* A res_xhigh_po feed landed on a false operating point (an inner node near -1e9 V) at ss_cold.
 xmrep vr vr vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=8 nf=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
-* The switch sits above the resistor, so the resistor's nodes keep a path to vss while disarmed.
-xmren vr arm rtop vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrep1 rtop rrep vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
-xrrep2 rrep vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=25
+xmrs1 vr arm rs1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrs2 rs1 arm rs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrs3 rs2 arm rs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrs4 rs3 arm rs4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrs5 rs4 arm rs5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrs6 rs5 arm rs6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrs7 rs6 arm rs7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmrs8 rs7 arm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmvr vr arm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Clamp comparator, about 1.5 uA at tt
+* Clamp comparator, about 0.8 uA at tt
 xmkt ct vr vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=8 nf=1 ad=2.47 as=2.47 pd=17.58 ps=17.58
 xmkg cd vg ct ct sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmkr clamp vr ct ct sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -78,7 +83,7 @@ xmkm clamp cd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd
 xmko clamp clamp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmkoff clamp arm_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Injector, about 76 times the comparator's excess current, 45 to 150 uA at most
+* Injector, about 76 times the comparator's excess current, 33 to 120 uA at most
 * It only stops VG from rising above VR, so in the right basin the OTA always pulls away from it.
 xmi vg clamp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
