@@ -86,3 +86,57 @@ with the new sense. Its figures from the startup bench on the schematic, 10 us r
 | tt | 565.9 mV | -1.24 mV | 32.84 us |
 | ss_cold | 404.0 mV | -2.67 mV | 32.84 us |
 | ff_hot | 717.7 mV | -0.97 mV | 32.84 us |
+
+## Third round: a clamp with gain and a bias start
+
+The injector is now a clamp that only stops VG from rising above a replica level VR. A quarter-size copy of M1
+(8.5/8) is fed from 0.37 MOhm of res_xhigh_po while the sense arms the block, which puts VR 37 to 88 mV above the
+working VG at tt, ss_cold, ff_hot, tt 85 C and ss 1.62 V 85 C, and 9 mV below it at ff 1.98 V -40 C (DC sweep of the
+block alone against the working VG of each corner). A PMOS pair compares VG with VR, and its excess current is
+mirrored about 76-fold into an NMOS of 4/0.5 on VG, which sinks 45 to 150 uA at most. In the OTA's bias section a
+copy of xmbias (1.6/8) against two nbias sinks drives a follower fed from VG (40/2) into nbias, and pulls pbias down
+through a 4/2 NMOS on nbias, until nbias reaches its level.
+
+Each run below is an experiment deck of the analog part alone (pd released 0.24 us after a 10 us ramp, code 16,
+settle state), unless it names the startup bench. Times are from the ramp's start, and the search begins at 24.24 us.
+
+| Try | Run | Result |
+|---|---|---|
+| Clamp and bias start | tt and ss_cold | No railing (VREF_core never above its settled value). The OTA's Miller node had been dragged down with VG before the bias came up, so the OTA woke sourcing and held VG against the clamp for 2.5 us at tt and 4.6 us at ss_cold, while B stood only 10 to 15 mV below A. VREF_core at the search's start was 7 mV low at tt and 85 mV low at ss_cold |
+| As above, with the clamp's output also sinking from B (0.42/1 and 0.84/1) and VREF_core precharged by a PMOS until an NMOS on it conducts | tt, ss_cold, ff_hot | Peak +2 mV at tt, none at ss_cold and ff_hot. The fight at ss_cold shrank from 3.2 to about 1.5 us with the wider nudge. A 2/1 nudge pulled B to 0.05 V and left the core in a low state |
+| The same, with pd low through a 10 us ramp (en high and reset released early) | ss_cold | Stalled: VG 0.80 V, A = B = 0.47 V, VREF_core 0.585 V, vi off, injector disarmed. The precharge had lifted VREF_core to the sense's own trip, so the sense released on the core's current alone. Without the precharge the same run starts (VREF_core 1.148 V at 30 us) |
+| Clamp, bias start and 0.84/1 nudge, no precharge | tt, ss_cold (deck) | No peak. VREF_core at the search's start 3 mV low at tt and 29 mV low at ss_cold, because M3 alone charges C_filt (30 pF) and the V-I loop wakes only once VREF_core is near 0.9 V |
+
+With the precharge (second try) the startup bench gave a peak of 1.55 mV and an error of -1.11 mV at tt, and
+-0.33 and -0.33 mV at ff_hot, but the precharge was taken out for the stall above.
+
+A fourth change followed from the benches. The replica's res_xhigh_po feed landed on a false operating point at
+ss_cold (loop bench and the startup bench's held-code point, inner node near -1e9 V, VG at 1.50 V, core off), also
+with the resistor below its switch, with w = 0.69 and with a .nodeset inside the block. The feed is now a string of
+eight NMOS of 0.42/5 gated by the arm signal. VR then sits 18 to 148 mV above the working VG (52 mV at ss_cold, 72 at
+tt, 105 at ff_hot), and 14 mV below it at ff 1.98 V -40 C, and the injector sinks 33 to 120 uA at most (DC sweep of
+the block alone). The loop bench at ss_cold gives 60.1 deg with it.
+
+Figures of the circuit as it stands, from the benches on the schematic:
+
+| Run | Peak of VREF_core above its settled value | VREF_core at the start of the search | Settling |
+|---|---|---|---|
+| startup, tt, 10 us ramp | -5.65 mV | -5.65 mV | 32.84 us |
+| startup, ss_cold, 10 us ramp | -39.3 mV | -39.3 mV | 32.84 us |
+| startup, ff_hot, 10 us ramp | -0.85 mV | -1.57 mV | 32.84 us |
+| startup, ff_hot, 100 us ramp | -0.99 mV | -1.56 mV | 32.84 us |
+| startup_offset_p8, ff_hot, 10 us ramp | 37.4 mV | -4.12 mV | 32.84 us, code 4 |
+
+A negative peak means that VREF_core never rose above its settled value before the search. The supply current at
+tt is 67.16 uA (66.59 before, the bias start's copy of xmbias draws the rest), and 0.113 uA with en low (powerdown
+bench, ff_hot). The injector leaks 16 pA into VG at ff_hot once the core runs (DC run of the block alone with the
+resistor feed, against 2.9 pA before). The loop bench gives 56.6 deg at tt and 59.9 deg at ff_hot with the resistor
+feed (the bias start's gates add about 0.7 pF to VG), and 60.1 deg at ss_cold with the NMOS string. Decks with the
+code held at 16 started at -40 and 85 C at tt, at ss 1.62 V 85 C and at ff 1.98 V -40 C (second try), with peaks of
++15 mV (tt, -40 C) and +12 mV (ff, 1.98 V, -40 C).
+
+So the hand-over no longer rails at any corner or ramp run, but VREF_core now approaches its value from below and is
+still 2 to 39 mV low where the search begins, so the startup_settled row is missed at every corner. Once the clamp
+lets go, M3 alone charges C_filt (30 pF) through the rest of the settle state, and the V-I loop wakes only once
+VREF_core nears 0.9 V. A precharge of VREF_core is not safe against the sense as it is, because the sense's trip on
+VREF_core is itself an NMOS threshold.
