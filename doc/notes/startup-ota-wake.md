@@ -126,6 +126,7 @@ Figures of the circuit as it stands, from the benches on the schematic:
 | startup, ff_hot, 10 us ramp | -0.85 mV | -1.57 mV | 32.84 us |
 | startup, ff_hot, 100 us ramp | -0.99 mV | -1.56 mV | 32.84 us |
 | startup_offset_p8, ff_hot, 10 us ramp | 37.4 mV | -4.12 mV | 32.84 us, code 4 |
+| startup_offset_n8, ss_cold, 10 us ramp | -17.9 mV | -17.9 mV | 59.64 us, code 28 (VREF within 0.5% only at 59.6 us) |
 
 A negative peak means that VREF_core never rose above its settled value before the search. The supply current at
 tt is 67.16 uA (66.59 before, the bias start's copy of xmbias draws the rest), and 0.113 uA with en low (powerdown
