@@ -89,7 +89,8 @@ Review of the first landing
 
 The first landing was read block by block and its sign-off run repeated, with mismatch switched on in one block
 at a time and the search's inner nodes saved. A third reading then checked the revised plan by hand and added
-V1 to V3. Figures below are on the schematic, from ``signoff sim`` runs named in doc/notes.
+V1 to V3. Figures below are from ``signoff sim`` runs of 2026-12-25, on the extracted core with the other blocks
+as schematics, or from the runs that doc/notes names.
 
 .. list-table::
    :header-rows: 1
@@ -112,17 +113,23 @@ V1 to V3. Figures below are on the schematic, from ``signoff sim`` runs named in
      - Start-up ran VREF_core to the rail (1.55 V at ss_cold through the search, 1.70 V at tt, 1.87 V at
        ff_hot), and at ss_cold the search ran on it and chose code 0.
      - blocking
-     - Settle is 64 cycles, and the search now chooses code 15 at ss_cold. The cause is the OTA waking 3.6
-       to 7.6 us after the injector has pulled VG to ground; three recorded attempts at the hand-over did
-       not mend it, and the peak is still 404 to 718 mV.
-     - The project rows startup_peak and startup_settled at every corner and both ramps (open), startup,
-       startup_offset_p8 and startup_offset_n8.
+     - Settle is 64 cycles. The cause was the OTA waking 3.6 to 7.6 us after the injector had pulled VG to
+       ground. The injector is now a clamp that only stops VG rising above a replica of M1's gate, and a
+       bias start wakes nbias and pbias with it, so VREF_core no longer overshoots (peak -5.2 mV at tt,
+       -37.5 at ss_cold, -0.85 at ff_hot). It now rises from below and is 1.6 to 39 mV low where the search
+       begins, after three rounds of attempts (doc/notes/startup-ota-wake.md).
+     - startup (met at every corner and both ramps, 32.84 us), startup_peak (met), startup_offset_p8 (met);
+       startup_settled and startup_offset_n8 (open).
    * - L3
      - The DAC step drifted 6.7% over temperature, which G carries into a trimmed die's box coefficient.
      - serious
      - Not mended: two passes at a unit from an auxiliary pair at the input pair's density reached 2.6% at
-       tt at best and did not hold code 31 at ss_cold, so the flat DAC stays.
-     - The project row trim_step_drift; box_tc_offset_p8 and box_tc_offset_n8 (all open).
+       tt at best and did not hold code 31 at ss_cold, so the flat DAC stays, and its step drifts 10 to 15%.
+       Its flat current once held the loop in low states at high codes, where the OTA's bias had starved;
+       the OTA now limits what the DAC sources into its folding node and turns the excess into the dacn
+       mirror (doc/notes/vi-second-state.md).
+     - trim_range (met at every corner, 10.73 mV at ss_cold) and search_code_error (met at every corner);
+       trim_step_drift, box_tc_offset_p8 and box_tc_offset_n8 (open).
    * - L4
      - A charge-drawing ADC input pulls VREF from 1.15 to 0.54 V through R_filt.
      - serious
@@ -146,7 +153,7 @@ V1 to V3. Figures below are on the schematic, from ``signoff sim`` runs named in
      - A real state: at ff, 1.98 V, -40 C the sense's trip sat at the running core's own VREF_core and
        half turned the injector on. The injector now lets go only when VREF_core is above its trip and a
        copy of M1's current shows the core running, and the trip sits at 0.43 to 0.62 V.
-     - The tempco bench at ff_hot: 29.56 ppm/C, with the -40 C point on the curve.
+     - The tempco bench at ff_hot: 29.42 ppm/C, with the -40 C point on the curve.
    * - L8
      - 5 of 60 mismatch runs gave no value.
      - serious

@@ -100,7 +100,10 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 | `make test` | the unit tests of the project's own measurements, and the logic bench |
 | `make fit` | the junction fit of eta and m, and the weights, recorded in doc/fit.toml |
 | `make gmid` | gm/ID tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the three corners |
-| `make signoff` | `signoff run signoff/asstrim.toml`, the whole sign-off (as CI runs it) |
+| `make layout` | the drawn core, build/gds/core.gds, from layout/core.py |
+| `make layout-png` | the picture of the layout in doc/core-layout.png |
+| `make crossings` | each block's shortest bench at the crossings of the ranges (signoff/crossings.toml), run once outside CI |
+| `make signoff` | `signoff run signoff/asstrim.toml`, the whole sign-off (CI also runs `signoff run signoff/core.toml`, the drawn core alone) |
 
 ## Layout of the repository
 
@@ -111,8 +114,9 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 | benches/ | ngspice decks of the sign-off benches |
 | scripts/ | the command benches, the fit and the measurements that the benches print |
 | tests/ | unit tests; tests/cases holds inputs written for them |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review, fit record and design notes |
+| layout/ | the gdstk script that draws the core, and the one that renders its picture |
+| signoff/ | the configurations (the whole IP, the drawn core, the crossings), the benches they share, the copy of the locked limits, and the pending list |
+| doc/ | design review, crossings, core layout, fit record and design notes |
 
 ## Limitations
 
@@ -135,7 +139,7 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
   of 0.38. The counts of the junction fit (doc/fit.toml) rest on a flat current in Q3 and give 107 ppm/C, so the
   core keeps its first-cut counts (doc/notes/third-junction-current.md).
 - At ss_cold the operating point of the whole analog part fails every ngspice method from the shared node set, and
-  a 6 ms transient takes its place (the `[spice]` setting in signoff/asstrim.toml). Benches check VREF and the
+  a 6 ms transient takes its place (the `[spice]` setting in signoff/benches.toml). Benches check VREF and the
   filter node and give no figure from a false point.
 - res_xhigh_po lands on false operating points inside R_filt now and then; the held-code runs solve such a point
   again 0.01 K away (doc/notes/filter-false-point.md).

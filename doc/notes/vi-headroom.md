@@ -21,3 +21,11 @@ None yet in the first cut. The IF error is a nearly constant ratio, which the fi
 | ff_hot | 0.534 | 0.534 / 0.175 | −2.3 | 47.2 |
 
 These figures come from operating points of the schematic with an ideal transconductor in place of the OTA, run on 2026-12-25.
+
+## At the slow crossing with low resistors
+
+At ss, -40 C and 1.62 V with low resistors (make crossings, on the netlist with the drawn core) the margin above is
+gone. Low resistors raise IF, VGF falls to 63 mV at code 16, Mn4 has no VDS left, and f stands 52 mV below VREF_core
+with the loop's DC gain at 9.8 dB. The trim bench refuses the point (its check is 50 mV), and the rejection at 1 kHz
+falls to 30.6 dB, because the supply now reaches Q3's current through MF and M4. The wider MF named above, with M4
+and the DAC's strings scaled alike, is still the mend, and was not tried. The case is on signoff/pending.
