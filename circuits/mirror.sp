@@ -9,11 +9,15 @@ xm1 a vg vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=8 nf=1 ad=9.86 as=9.86 pd=68.58 
 xm2 b vg vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=8 nf=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
 xm3 vrefc vg vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=8 nf=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
 
-* M4, four copies of MF, so Q3 carries 4 x IF (about 7 uA)
+* M4, eight units, four copies of MF, so Q3 carries 4 x IF (about 7 uA)
 xm4a y vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4b y vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4c y vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm4d y vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4e y vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4f y vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4g y vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm4h y vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Power-down pull-up, holds VG at vdd in reset
 xmpu vg pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -25,12 +25,14 @@ xmp4 n3 d1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4
 xmn3 n3 n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmn4 vgf n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* MF, the unit that M4 and the trim DAC copy
-xmf f vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* MF, two units that M4 and the trim DAC copy
+* Two, so that MF still passes IF with low resistors at ss, 1.62 V, -40 C, where one unit ran VGF to 63 mV.
+xmfa f vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmfb f vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Dominant pole at VGF, 1 pF to vdd so that MF and M4 keep their VSG
+* Dominant pole at VGF, 2 pF to vdd so that MF and M4 keep their VSG
 * Kept small because VGF slews about 1.5 V down from the reset level before MF conducts.
-xcc vgf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcc vgf vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 
 * Power-down pull-up, holds MF and M4 off in reset
 xmpu vgf pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -27,5 +27,22 @@ These figures come from operating points of the schematic with an ideal transcon
 At ss, -40 C and 1.62 V with low resistors (make crossings, on the netlist with the drawn core) the margin above is
 gone. Low resistors raise IF, VGF falls to 63 mV at code 16, Mn4 has no VDS left, and f stands 52 mV below VREF_core
 with the loop's DC gain at 9.8 dB. The trim bench refuses the point (its check is 50 mV), and the rejection at 1 kHz
-falls to 30.6 dB, because the supply now reaches Q3's current through MF and M4. The wider MF named above, with M4
-and the DAC's strings scaled alike, is still the mend, and was not tried. The case is on signoff/pending.
+falls to 30.6 dB, because the supply now reaches Q3's current through MF and M4. The case was on signoff/pending until the fix below.
+
+## Fix: MF of two units
+
+MF is now two units of 2/8, M4 eight, and each DAC unit a string of 12 rather than 24, so every ratio to MF stands.
+VGF's capacitor grew from 22 to 31 um square (about 2 pF), because the doubled gate area and MF's larger gm had
+cut the loop's phase margin to 47.8 deg at ss_cold. Runs with `signoff sim` on the extracted core:
+
+| Run | Before | After |
+|---|---|---|
+| trim, ss_cold_low_r crossing | no value (f 52 mV low) | reach 12.28 mV |
+| psrr, ss_cold_low_r crossing | 30.6 dB | 62.0 dB |
+| vi_loop, ss_cold_low_r crossing, DC gain | 9.8 dB | 24.1 dB |
+| vi_loop, tt / ss_cold / ff_hot | 64.2 / 62.2 / 69.6 deg | 59.8 / 55.3 / 64.2 deg |
+| trim, tt / ss_cold / ff_hot | 9.68 / 10.73 / 9.95 mV | 11.35 / 12.54 / 11.19 mV |
+
+The step came out about 17% larger than before, although every ratio of W/L is the same; VGF now sits higher, and
+why a string of 12 there passes more than half of what a string of 24 did was not looked into. The reach gains from
+it, and the search's residue grows with it.
