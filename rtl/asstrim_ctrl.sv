@@ -24,7 +24,7 @@ module asstrim_ctrl (
   // Last count of each timed state, one less than its length in cycles
   localparam logic [6:0] SETTLE_LAST   = 7'd63;
   localparam logic [6:0] TRIAL_LAST    = 7'd15;
-  localparam logic [6:0] RESETTLE_LAST = 7'd15;
+  localparam logic [6:0] RESETTLE_LAST = 7'd31;
 
   // Trial timing, as the count of the cycle that each action ends. The two
   // cycles before APPLY run at the previous trial's code while its decision

@@ -21,7 +21,7 @@ module asstrim_ctrl_tb;
   localparam int OPEN_PHASE   = 12;
   localparam int STROBE_PHASE = 15;
   localparam int RELEASE_EDGE = SEARCH_EDGE + 5 * BIT_CYCLES;
-  localparam int READY_EDGE   = RELEASE_EDGE + APPLY_PHASE + 16;
+  localparam int READY_EDGE   = RELEASE_EDGE + APPLY_PHASE + 32;
   localparam int RUN_LIMIT    = READY_EDGE + 20;
 
   logic       clk = 1'b0;
@@ -241,7 +241,7 @@ module asstrim_ctrl_tb;
 
   // Pulse widths and places, in ns and in edges of the plan
   int  pulse_widths[3]  = '{50, 150, 1000};
-  int  pulse_edges[9]   = '{1, 30, 68, 80, 82, 100, 148, 155, 170};
+  int  pulse_edges[10]  = '{1, 30, 68, 80, 82, 100, 148, 155, 170, 186};
   int  pulse_offsets[4] = '{30, 80, 130, 180};
   real pulse_balance[4] = '{20.5, 6.5, 15.5, 27.5};
 
