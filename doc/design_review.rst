@@ -115,20 +115,22 @@ as schematics, or from the runs that doc/notes names.
      - blocking
      - Settle is 64 cycles. The cause was the OTA waking 3.6 to 7.6 us after the injector had pulled VG to
        ground. The injector is now a clamp that only stops VG rising above a replica of M1's gate, and a
-       bias start wakes nbias and pbias with it, so VREF_core no longer overshoots (peak -5.2 mV at tt,
-       -37.5 at ss_cold, -0.85 at ff_hot). It now rises from below and is 1.6 to 39 mV low where the search
-       begins, after three rounds of attempts (doc/notes/startup-ota-wake.md).
-     - startup (met at every corner and both ramps, 32.84 us), startup_peak (met), startup_offset_p8 (met);
-       startup_settled and startup_offset_n8 (open).
+       bias start wakes nbias and pbias with it, so VREF_core no longer rails (peak 32.7 mV at tt,
+       -13.1 at ss_cold, 39.0 at ff_hot in the CI run). At ss_cold it rises slowly from below and is 19.3 mV
+       low where the search begins, after three rounds of attempts (doc/notes/startup-ota-wake.md). The
+       logic waits 32 cycles after the search before ready, so the filter takes a settled VREF_core
+       (doc/notes/resettle-filter-capture.md).
+     - startup (met at every corner and both ramps, 36.04 us), startup_peak, startup_offset_p8 and
+       startup_offset_n8 (met); startup_settled (open at ss_cold).
    * - L3
      - The DAC step drifted 6.7% over temperature, which G carries into a trimmed die's box coefficient.
      - serious
      - Not mended: two passes at a unit from an auxiliary pair at the input pair's density reached 2.6% at
-       tt at best and did not hold code 31 at ss_cold, so the flat DAC stays, and its step drifts 10 to 15%.
+       tt at best and did not hold code 31 at ss_cold, so the flat DAC stays, and its step drifts 6 to 19%.
        Its flat current once held the loop in low states at high codes, where the OTA's bias had starved;
        the OTA now limits what the DAC sources into its folding node and turns the excess into the dacn
        mirror (doc/notes/vi-second-state.md).
-     - trim_range (met at every corner, 10.73 mV at ss_cold) and search_code_error (met at every corner);
+     - trim_range (met at every corner, 11.19 mV at least) and search_code_error (met at every corner);
        trim_step_drift, box_tc_offset_p8 and box_tc_offset_n8 (open).
    * - L4
      - A charge-drawing ADC input pulls VREF from 1.15 to 0.54 V through R_filt.
@@ -140,20 +142,20 @@ as schematics, or from the runs that doc/notes names.
      - Noise at ff_hot left no room for the buffer.
      - serious
      - C_filt of 30 pF; the buffer's input pair is sized for noise.
-     - noise_10k at every corner: 59.9, 48.8 and 86.2 nV/rtHz, under the 120 stretch.
+     - noise_10k at every corner: 59.9, 48.9 and 86.2 nV/rtHz, under the 120 stretch.
    * - L6
      - VG drooped 25 mV over the 8 us open search at ff_hot.
      - serious
      - The loop is open only 0.8 us a trial (L1's fix), VG is restored in every closed phase, and the hold
        switches are 0.35 um long, because 0.15 um ones leaked 30 nA at ff_hot.
-     - The project row hold_droop at every corner: -0.97, -0.95 and -0.94 mV at tt, ss_cold and ff_hot.
+     - The project row hold_droop at every corner: -0.88, -0.86 and -0.85 mV at tt, ss_cold and ff_hot.
    * - L7
      - A 6.5 mV step at -40 C in the ff_hot sweep.
      - serious
      - A real state: at ff, 1.98 V, -40 C the sense's trip sat at the running core's own VREF_core and
        half turned the injector on. The injector now lets go only when VREF_core is above its trip and a
        copy of M1's current shows the core running, and the trip sits at 0.43 to 0.62 V.
-     - The tempco bench at ff_hot: 29.42 ppm/C, with the -40 C point on the curve.
+     - The tempco bench at ff_hot: 29.76 ppm/C, with the -40 C point on the curve.
    * - L8
      - 5 of 60 mismatch runs gave no value.
      - serious
@@ -168,13 +170,13 @@ as schematics, or from the runs that doc/notes names.
      - The fitted counts were tried and give 107 ppm/C at tt, because the fit assumes a flat current in
        Q3 (doc/notes/third-junction-current.md); the first-cut counts stay. The trim and comparator
        benches run on the whole analog part with held codes. The V-I loop's margin is a row, and every
-       schematic carries estimated wire loads.
+       schematic carries estimated wire loads, except the core, which is drawn and simulated extracted.
      - trim_range, comparator_offset, vi_phase_margin; supply_current.
    * - L10
      - The correction removed only half of the bow (1.21 mV at tt).
      - serious
      - Found: the two R3 carry up to 1.2 uA of Q3's 7 uA, so Q3's current has an exponent of 0.38 and a
-       larger W defeats itself. Not yet mended.
+       larger W defeats itself. Not yet mended: 0.87 mV at tt in the CI run of 2026-12-25.
      - The stretch rows bow and bow_r3_open (tempco and tempco_r3_open).
    * - V1
      - Restoring X1 from a sampled copy is charge sharing.
@@ -190,8 +192,8 @@ as schematics, or from the runs that doc/notes names.
      - The supply budget rested on an unsized cut of the OTA.
      - serious
      - The OTA's second stage runs at 6 uA instead of 13.5, with a nulling resistor of one unit to keep
-       the margin; the IP draws 66.6 uA at tt with the buffer in.
-     - supply_current, phase_margin (59.0, 62.4, 62.1 deg) and psrr_1k (72.2, 55.7, 75.9 dB).
+       the margin; the IP draws 67.4 uA at tt with the buffer in.
+     - supply_current, phase_margin (56.2, 59.9, 59.6 deg) and psrr_1k (73.5, 63.4, 76.9 dB).
 
 Changes made during the first cut
 ---------------------------------

@@ -38,55 +38,72 @@ its own code, then opens it with the inputs shorted and lets a StrongARM latch d
 
 ## Results
 
-The circuit works at every corner with the logic co-simulated, and the search finds the code at typical and over
-mismatch, but several rows of the start-up and the trim are still missed, and no layout is drawn yet. Every figure
-below is on the schematic and comes from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone, 28 minutes on
-8 cores), unless a cell names a `signoff sim` run. The list of what is still open, with the figure of each miss, is
-signoff/pending.
+The circuit works at every corner with the logic co-simulated, the search finds its code within one step with
+offsets of -7.8 to +7.8 mV at every corner, and every locked transistor row is met at tt, ss_cold and ff_hot. What
+is still missed is the trim step's drift over temperature, so a die with a large offset misses the box
+coefficient, and the start-up's settling before the search at ss_cold. Every figure below comes from the CI run of
+2026-12-25 (`bash .ci/run` on a clean clone, 1693 s on 8 cores, last line SIGNOFF OPEN) on the extracted core with
+the other blocks as schematics. The list of what is still open, with the figure of each miss, is signoff/pending,
+and the crossings of the ranges are in doc/crossings.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1612 V | 1.1608 V | 1.1515 V | met |
-| Settling from the ramp's end, 10 us ramp | 40 us | 32.84 us | 32.84 us | 32.84 us | met |
-| Settling from the ramp's end, 100 us ramp | 40 us | 32.84 us | 32.84 us | no value | missed at ff_hot |
-| Supply current once ready | 70 uA | 66.6 uA | | | met |
-| Box coefficient after calibration | 40 ppm/C | 7.58 | 15.18 | 29.49 | met |
-| Box coefficient, stretch | 12 ppm/C | 7.58 | | | met (stretch) |
-| Sigma of VREF after calibration, 30 samples | 5 mV | 4.20 mV | | | met |
-| Sigma of VREF before calibration, 30 samples | | 20.5 mV | | | printed |
-| Output noise at 10 kHz | 250 nV/rtHz | 59.9 | 48.8 | 86.2 | met, and the stretch of 120 |
-| Supply rejection at 1 kHz | 45 dB | 72.2 | 55.7 | 75.9 | met |
-| Core loop phase margin | 50 deg | 59.0 | 62.4 | 62.1 | met |
-| Offset trim reach | 8 mV | 9.68 | 10.73 (`signoff sim`) | 9.95 | met |
-| Latch offset at the OTA input | 250 uV | -27.4 | -19.8 | -35.2 | met |
-| Latch offset, 30 samples, mean and 3 sigma | 250 uV | -35.7 to -15.7 | | | met |
+| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1618 V | 1.1615 V | 1.1524 V | met |
+| Settling from the ramp's end, 10 and 100 us ramps | 40 us | 36.04 us | 36.04 us | 36.04 us | met |
+| Supply current once ready | 70 uA | 67.4 uA | | | met |
+| Box coefficient after calibration | 40 ppm/C | 7.37 | 18.88 | 29.76 | met |
+| Box coefficient, stretch | 12 ppm/C | 7.37 | | | met (stretch) |
+| Sigma of VREF after calibration, 30 samples | 5 mV | 4.05 mV | | | met |
+| Sigma of VREF before calibration, 30 samples | | 28.6 mV | | | printed |
+| Output noise at 10 kHz | 250 nV/rtHz | 59.9 | 48.9 | 86.2 | met, and the stretch of 120 |
+| Supply rejection at 1 kHz | 45 dB | 73.5 | 63.4 | 76.9 | met |
+| Core loop phase margin | 50 deg | 56.2 | 59.9 | 59.6 | met |
+| Offset trim reach | 8 mV | 11.35 | 12.54 | 11.19 | met |
+| Latch offset at the OTA input | 250 uV | -35.2 | -35.4 | -50.8 | met |
+| Latch offset, 30 samples, mean and 3 sigma | 250 uV | -49.0 to -24.1 | | | met |
 | Logic bench failures | 0 | 0 | | | met |
+| Verilog-A model, flow of the logic | | | | | not built |
 
-In the 30 mismatch samples the search chose the ideal code 11 times and one code below it 19 times (codes 11 to
-19), because a successive approximation rounds down. VREF after trim spans 1148.4 to 1164.8 mV.
+In the 30 mismatch samples the search chose the ideal code 17 times and one code below it 13 times (codes 10 to
+19), because a successive approximation rounds down. VREF after trim spans 1148.9 to 1164.3 mV.
 
 Rows of the project's own, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Search code error, offsets of -7.8 to +7.8 mV | 1 code | 0 to 1 | 0 to 1 (`signoff sim`) | 0 to 1, and 4 at +7.8 mV | missed at ff_hot |
-| VG droop in an open phase | 2 mV | -0.97 | -0.95 | -0.94 | met |
-| Peak of VREF_core before the search, both ramps | 50 mV | 581 | 424 | 733 | missed |
-| VREF_core from its final value where the search begins | 1 mV | 0.03 | 3.54 | -0.44, and 245 with the 100 us ramp | missed at ss_cold and ff_hot |
-| Start-up with +8 mV forced | 40 us | 32.84 | 32.84 | no value | missed at ff_hot |
-| Start-up with -8 mV forced | 40 us | 32.84 | no value (VREF 0.51% low at ready, `signoff sim`) | 32.84 | missed at ss_cold |
-| Box coefficient with +8 mV forced | 40 ppm/C | 92.0 | 137.6 | 44.1 | missed |
-| Box coefficient with -8 mV forced | 40 ppm/C | 152.7 (`signoff sim`) | not run | not run | missed |
-| Trim step drift over temperature | 2% | no value | 15.3 (`signoff sim`) | no value | missed |
+| Search code error, offsets of -7.8 to +7.8 mV | 1 code | 0 to 1 | 0 to 1 | 0 to 1 | met |
+| VG droop in an open phase | 2 mV | -0.88 | -0.86 | -0.85 | met |
+| Peak of VREF_core before the search, 10 and 100 us ramps | 50 mV | 32.5, 32.7 | -13.1, -13.1 | 38.9, 39.0 | met |
+| VREF_core from its final value where the search begins, 10 and 100 us ramps | 1 mV | -0.34, -0.36 | -19.2, -19.3 | -0.03, -0.03 | missed at ss_cold |
+| Start-up with +8 mV forced | 40 us | 36.04 | 36.04 | 36.04 | met |
+| Start-up with -8 mV forced | 40 us | 36.04 | 36.04 | 36.04 | met |
+| Box coefficient with +8 mV forced | 40 ppm/C | 140.9 | 174.1 | 81.3 | missed |
+| Box coefficient with -8 mV forced | 40 ppm/C | 247.7 | 191.9 | 216.3 | missed |
+| Trim step drift over temperature | 2% | no value | 18.9 | 6.5 | missed |
 | VREF error under the switched-capacitor load | 1.1 mV | 0.69 | 0.86 | 0.55 | met |
 | Kick left 700 ns after each sample | 0.56 mV | 0.14 | 0.19 | 0.06 | met |
 | Buffer phase margin, C_out alone | 60 deg | 77.2 | 79.3 | 70.0 | met |
 | Buffer phase margin, 50 pF more | 60 deg | 86.3 | 86.8 | 83.3 | met |
-| V-I loop phase margin | 50 deg | 64.2 | 62.2 | 69.6 | met |
+| V-I loop phase margin | 50 deg | 59.8 | 55.3 | 64.2 | met |
 | Supply current with en low | 1 uA | | | 0.113 uA | met |
-| Bow after the best straight line (stretch) | 0.4 mV | 0.96 | | | missed (stretch) |
-| Box coefficient and bow with R3 open (printed) | | 223 ppm/C, 1.98 mV | | | printed |
-| Verilog-A model, flow of the logic | | | | | not built |
+| Bow after the best straight line (stretch) | 0.4 mV | 0.87 | | | missed (stretch) |
+| Box coefficient and bow with R3 open (printed) | | 226 ppm/C, 1.96 mV | | | printed |
+
+The trim step at tt gave no value in this run, because the kit's resistor model overflowed at a false operating
+point of the trim bench; at ss_cold and ff_hot the step is 706 and 770 uV at 27 C. The drawn core passes on its own
+(`signoff run signoff/core.toml` in the same CI run: DRC, LVS, extraction, the core_vrefc row and the planted layout
+fault, last line SIGNOFF PASS).
+
+## Layout
+
+The core (junctions, ratio resistors and dummies) is drawn by layout/core.py: the kit's PNP cell in a 5 by 7
+common-centroid array above one interdigitated row of 86 res_xhigh_po units, 218.0 by 74.1 um. `signoff run
+signoff/core.toml` checks it on its own (DRC in the kit's KLayout deck and in Magic, LVS, extraction, the planted
+layout fault), and every bench of signoff/asstrim.toml simulates its extracted netlist (Magic, capacitance only)
+in place of circuits/core.sp. The other blocks are still schematics with estimated wire loads, so signoff words
+each row "on the schematic". doc/core-layout.md describes the placement.
+
+![Core layout](doc/core-layout.png)
 
 ## Use
 
@@ -105,7 +122,7 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 | `make crossings` | each block's shortest bench at the crossings of the ranges (signoff/crossings.toml), run once outside CI |
 | `make signoff` | `signoff run signoff/asstrim.toml`, the whole sign-off (CI also runs `signoff run signoff/core.toml`, the drawn core alone) |
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
@@ -120,26 +137,28 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 
 ## Limitations
 
-- VREF_core still runs toward the supply for 2 to 8 us after the injector fires, because the OTA's bias wakes up
-  only after VG has been pulled to ground. The settle state of 64 cycles lets the search start after the OTA has
-  taken VG back at typical and at ss_cold, but at ff_hot with +8 mV of offset the core is not yet at its working
-  point when the search begins, the start-up sense fires in an open phase, and the search ends 4 codes off.
+- The start-up clamp keeps VREF_core from overshooting, but at ss_cold VREF_core still rises slowly from below and
+  is about 19 mV short of its value when the search begins (doc/notes/startup-ota-wake.md). The search still
+  chooses the same code as at the other corners, and the longer wait before ready (32 cycles) lets the filter take
+  a settled VREF_core (doc/notes/resettle-filter-capture.md).
 - The trim DAC's current is flat while the OTA's bias follows VG, so a high code held with a starved bias used to
   hold the loop in low states (VREF_core 0.78 to 0.92 V at ss_cold). The OTA now limits what the DAC sources into
-  its folding node and turns the excess into the dacn mirror (doc/notes/vi-second-state.md). The trim step bench
-  still refuses code 31 at -40 C at tt and ff_hot, where the step is large enough to leave 2.3 and 3.1 mV at the
-  OTA input against its 2 mV check.
+  its folding node and turns the excess into the dacn mirror (doc/notes/vi-second-state.md).
 - The OTA carries VREF's sensitivity to its own offset with a gain of about 15, and the flat DAC's step drifts
-  10 to 15% over temperature (trim step bench, `signoff sim`), so a die trimmed far from code 16 misses the box
-  coefficient (92 ppm/C at tt with +8 mV, 152.7 with -8 mV). A unit that follows the input pair's gm was tried and
-  is not in the circuit (doc/notes/dac-gm-tracking.md).
-- The successive approximation rounds down, so VREF after trim sits about half a step (4.5 mV) above its centred
-  value; the spread is the same.
-- The bow at tt is 0.96 mV, because the two R3 carry up to 1.2 uA of Q3's 7 uA and give its current an exponent
+  6 to 19% over temperature, so a die trimmed far from code 16 misses the box coefficient by several times. A unit
+  that follows the input pair's gm was tried and is not in the circuit (doc/notes/dac-gm-tracking.md).
+- At ff, 85 C and 1.62 V with low resistors the supply rejection at 1 kHz is 44.3 dB, just short of 45, since MF
+  was made two units to hold the V-I loop at the slow crossing (doc/crossings.md).
+- The successive approximation rounds down, so VREF after trim sits about half a step above its centred value; the
+  spread is the same.
+- The bow at tt is near 0.9 mV, because the two R3 carry up to 1.2 uA of Q3's 7 uA and give its current an exponent
   of 0.38. The counts of the junction fit (doc/fit.toml) rest on a flat current in Q3 and give 107 ppm/C, so the
   core keeps its first-cut counts (doc/notes/third-junction-current.md).
+- In ngspice the body of res_xhigh_po has no temperature coefficient and no thermal noise. The noise bench adds each
+  body's 4kT/R itself, and in silicon the resistors' coefficient moves the core's and Q3's exponents alike.
 - At ss_cold the operating point of the whole analog part fails every ngspice method from the shared node set, and
   a 6 ms transient takes its place (the `[spice]` setting in signoff/benches.toml). Benches check VREF and the
   filter node and give no figure from a false point.
 - res_xhigh_po lands on false operating points inside R_filt now and then; the held-code runs solve such a point
-  again 0.01 K away (doc/notes/filter-false-point.md).
+  again 0.01 K away (doc/notes/filter-false-point.md). The trim bench has no such retry, and the step at tt gives
+  no value for that reason.
