@@ -139,8 +139,8 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 
 - The start-up clamp keeps VREF_core from overshooting, but at ss_cold VREF_core still rises slowly from below and
   is about 19 mV short of its value when the search begins (doc/notes/startup-ota-wake.md). The search still
-  chooses the same code as at the other corners, and the longer wait before ready (32 cycles) lets the filter take
-  a settled VREF_core (doc/notes/resettle-filter-capture.md).
+  finds its code within one step at every offset run there (code_error bench), and the longer wait before ready
+  (32 cycles) lets the filter take a settled VREF_core (doc/notes/resettle-filter-capture.md).
 - The trim DAC's current is flat while the OTA's bias follows VG, so a high code held with a starved bias used to
   hold the loop in low states (VREF_core 0.78 to 0.92 V at ss_cold). The OTA now limits what the DAC sources into
   its folding node and turns the excess into the dacn mirror (doc/notes/vi-second-state.md).
