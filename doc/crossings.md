@@ -13,8 +13,8 @@ schematics, and no mismatch.
 | ss_cold_low_r | ss | -40 C | 1.62 V | low |
 | ff_hot_high_r | ff | 85 C | 1.98 V | high |
 
-The issue's first case, ss at -40 C and 1.62 V, is the locked ss_cold corner itself, so its supply was crossed
-instead (ss_cold_hv).
+Slow devices at -40 C and 1.62 V are the locked ss_cold corner itself, so their supply was crossed instead
+(ss_cold_hv).
 
 ## Results
 
