@@ -141,7 +141,7 @@ as schematics, or from the runs that doc/notes names.
    * - L5
      - Noise at ff_hot left no room for the buffer.
      - serious
-     - C_filt of 30 pF; the buffer's input pair is sized for noise.
+     - C_filt of 30 pF; the buffer's input pair is sized for noise. R_filt was later doubled for supply rejection.
      - noise_10k at every corner: 59.9, 48.9 and 86.2 nV/rtHz, under the 120 stretch.
    * - L6
      - VG drooped 25 mV over the 8 us open search at ff_hot.
@@ -206,3 +206,16 @@ review of their own yet.
 - The OTA's second stage has a source limit on pbias, so an unbiased OTA cannot hold VG against the injector.
 - The injector's sense trips at 0.86 to 0.98 V instead of about 0.5 V, above the low states of the core that
   operating points found at cold temperatures. Its pull-up draws 78 to 220 nA once the core runs.
+
+Changes made at the crossings
+-----------------------------
+
+Two changes came from the crossings of the operating ranges (doc/crossings.md). They have not had a review of
+their own yet.
+
+- MF is two units, with M4 and the DAC's unit strings scaled with it, because with ss devices, low resistors, -40 C
+  and 1.62 V a single unit ran VGF down to 63 mV and the V-I loop lost its gain (doc/notes/vi-headroom.md).
+- R_filt is 28 units (about 20.6 MOhm) instead of 14, so the filter's pole sits near 0.26 kHz. With ff devices,
+  low resistors, 85 C and 1.62 V the rejection at 1 kHz was 44.3 dB, because M3 works at half the VSD of M1 and M2
+  and the core loop cannot cancel their different output conductances (doc/notes/rejection-fast-low-supply.md).
+  The same crossing now gives 48.5 dB.

@@ -94,7 +94,7 @@ NODESET = decks.bench_file("operating_point.sp")
 CELSIUS = list(range(-40, 90, 5))
 PLAUSIBLE = (0.9, 1.5)
 # The middle of R_filt, where a false point of res_xhigh_po shows first
-FILTER_MIDDLE = "v(xanalog.xfilter.rf7)"
+FILTER_MIDDLE = "v(xanalog.xfilter.rf14)"
 # A temperature whose operating point lands on a false point is solved again this far away
 NUDGES = (0.01, -0.01)
 

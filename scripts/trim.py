@@ -14,7 +14,7 @@ import decks
 import spice
 
 MIDDLE = calibration.MIDDLE
-NOMINAL_STEP = 0.6e-3
+NOMINAL_STEP = 0.7e-3
 
 # (code, temperature); None is the corner's own temperature. The reach and the step over temperature are
 # separate runs, so that a point that fails in one leaves the other's figures standing.
@@ -68,7 +68,10 @@ def deck(start_set, points=POINTS):
                   "let vi_error = v(xanalog.f) - v(xanalog.vrefc)",
                   "let gap = v(xanalog.oout) - v(vg)",
                   f"echo trim_point {code} {'corner' if celsius is None else celsius} $&input $&vrefc $&vi_error $&gap"]
-    return "\n".join(["* offset trim with held codes", *body(), start_set, ".control", *steps, ".endc", ".end"])
+    # Source stepping overflows inside res_xhigh_po at some held points and prints an error before the transient
+    # fallback solves them, so it is left out here. Every point is still checked for the settled loop.
+    return "\n".join(["* offset trim with held codes", *body(), start_set, ".control", "optran 1 1 0 10u 6m 0", *steps,
+                      ".endc", ".end"])
 
 
 def parse(log, points=POINTS):

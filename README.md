@@ -19,7 +19,7 @@ its own code, then opens it with the inputs shorted and lets a StrongARM latch d
       │         │          │              ├─ R3 ── a
      ─┴─        Q2 (8)     Q_out (1)      └─ R3 ── b
  OTA(+b, -a) ── hold switch ── vg (gates of M1 to M3) ── C_hold      start-up injector ── vg
- vrefc ── R_filt 10 MOhm (bypassed until ready) ── vfilt ── C_filt 30 pF
+ vrefc ── R_filt 20 MOhm (bypassed until ready) ── vfilt ── C_filt 30 pF
  vfilt ── buffer (unity gain, C_out 20 pF) ── vref ── ADC reference input
  DAC ──> OTA first stage      latch(OTA out, copy of vg) ──> ctrl (SystemVerilog) ──> trim[4:0], ready
 ```
