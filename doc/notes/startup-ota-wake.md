@@ -141,3 +141,23 @@ still 2 to 39 mV low where the search begins, so the startup_settled row is miss
 lets go, M3 alone charges C_filt (30 pF) through the rest of the settle state, and the V-I loop wakes only once
 VREF_core nears 0.9 V. A precharge of VREF_core is not safe against the sense as it is, because the sense's trip on
 VREF_core is itself an NMOS threshold.
+
+## Where the time goes at ss_cold
+
+A copy of the startup bench's own deck at ss_cold (10 us ramp, R_filt of 28 units) was run to 26 us with the inner
+nodes saved. Times are from the ramp's start, pd falls at 11.2 us, and the search begins at 23.24 us.
+
+| Time | VREF_core | VG | vgf | f | What happens |
+|---|---|---|---|---|---|
+| 12.5 us | 0.05 V | 0.32 V | 1.62 V | 0 | the core runs (A and B near 0.82 V), nbias is up and pbias follows by 13 us |
+| 12.5 to 17.5 us | 0.05 to 0.74 V | 0.27 to 0.39 V | 1.62 V | 0 | M3 alone charges C_filt through the closed bypass, about 0.15 V/us |
+| 18.0 us | 0.97 V | 0.28 V | 1.54 V | 0 | the V-I loop's NMOS pair starts to conduct |
+| 18 to 22.5 us | 0.97 to 1.11 V | 0.28 V | 1.54 to 0.42 V | 0 | the V-I loop slews vgf down at about 0.27 V/us; MF is still off, so Q3 has no current |
+| 23.24 us | 1.133 V | 0.31 V | 0.28 V | 0.68 V | the search begins while f is still rising |
+| 24 to 26 us | 1.128 to 1.139 V | 0.30 V | 0.24 V | 1.12 to 1.13 V | the V-I loop has settled and VREF_core creeps up toward 1.153 V |
+
+So two slow steps follow each other: M3 charging C_filt, then the V-I loop slewing vgf from the supply down to MF's
+gate level. At 0.27 V/us into xcc and the gates of MF, M4 and the DAC (about 4.7 pF by a count of gate areas), the
+V-I loop's output sinks only about 1.3 uA. A faster wake of the V-I
+loop (a start-up pull-down on vgf, or a larger output mirror while ready is low) is the next thing to try. A longer
+settle state cannot be had, because ready already rises at 36.04 us against 40.
