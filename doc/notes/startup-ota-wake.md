@@ -161,3 +161,26 @@ gate level. At 0.27 V/us into xcc and the gates of MF, M4 and the DAC (about 4.7
 V-I loop's output sinks only about 1.3 uA. A faster wake of the V-I
 loop (a start-up pull-down on vgf, or a larger output mirror while ready is low) is the next thing to try. A longer
 settle state cannot be had, because ready already rises at 36.04 us against 40.
+
+## Fourth round: a slew boost in the V-I loop
+
+We tried the V-I loop's wake first. Copies of the pair's two loads (lvt 2/2 on d1 and d2) compare its currents, the
+d2 side through an NMOS mirror at twice the ratio, and while d1 carries more than twice d2 their node drives an NMOS
+of 0.5/1 on vgf, in series with an NMOS on pd_b so that it is off in reset. The same deck as above (ss_cold, 10 us
+ramp, to 26 us) with this boost added to the V-I block gave:
+
+| Time | VREF_core | vgf | f | What happens |
+|---|---|---|---|---|
+| 17.5 us | 0.74 V | 1.62 V | 0 | the boost turns on as the pair starts to conduct |
+| 18.0 us | 0.88 V | 0.11 V | 1.49 V | vgf has fallen in 0.5 us and overshot, so f stands 0.6 V above VREF_core |
+| 19.5 us | 1.00 V | 0.25 V | 0.97 V | the V-I loop has settled |
+| 23.24 us | 1.054 V | 0.25 V | 1.04 V | the search begins 99 mV low, against 20 mV without the boost |
+| 26 us | 1.124 V | 0.24 V | 1.11 V | still 29 mV low |
+
+The boost was taken out. The overshoot put too much current into Q3 for a moment, and what followed shows the real
+limit. With the V-I loop settled from 19.5 us, VREF_core closed its gap with a time constant of about 3 us (150 mV
+at 21 us, 29 mV at 26 us), which is R2 and Q_out working into C_filt through the closed bypass, with VG moving a
+little as the core loop follows. VREF_core only reaches about 0.9 V near 18 us, when M3 has charged C_filt, so
+about 1.7 time constants are left before the search at 23.24 us. A faster V-I loop alone cannot bring the error
+under 1 mV at ss_cold. C_filt must stay off VREF_core until it is near its value, or be charged by a source of its
+own, and the bypass must not then dump charge into VREF_core when it closes.
