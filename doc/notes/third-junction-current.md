@@ -35,8 +35,8 @@ between Y and the R3 pair.
 
 ## More current in Q3, and a follower on the R3 pair
 
-Two more attempts were made on the schematic core at tt. Every figure below comes from the tempco bench (code 15,
-10 us of search, then the held-code sweep), run from a configuration that takes the core from circuits/core.sp
+Two more attempts were made on the schematic core at tt. Every figure below comes from the tempco bench (the search from power-up,
+which chose code 15 in every run, then the held-code sweep), run from a configuration that takes the core from circuits/core.sp
 rather than from the drawn layout. The first-cut core gives 0.86 mV, -4.3 uV/K and 7.30 ppm/C in that run, and
 V(Y) - V(A) and Q3's emitter current, printed from the same sweep, give Q3 an exponent of 0.383 as before.
 
@@ -66,8 +66,9 @@ past the best count. The cause of that was not run down.
 
 Figures in parentheses are the same sweep deck solved again at reltol 1e-5. The bench solves each temperature at
 ngspice's default reltol of 1e-3, where Newton stops within about a millivolt of VREF, and single temperatures
-landed 0.1 to 0.35 mV below the curve (15 C in the first-cut run, -30 and 15 C at W 2.5). Near the 0.4 mV aim
-those points set the figure. At 1e-5 every curve in the table is smooth and no point needed a nudge.
+landed 0.1 to 0.4 mV below the curve (15 C in the first-cut run, -30 and 15 C at W 2.5). Near the 0.4 mV aim
+those points set the figure. At 1e-5 every curve in the table is smooth. No point of the bench runs at 1e-5
+needed a nudge, and one re-solved deck had a false point at -30 C that was solved again 0.01 K away.
 
 The follower's offset moves VREF_core by -W times itself, about -2.6 Vos at W 2.63, and the search does not see
 it. A constant offset leaves the slope alone and only its drift reaches it. In the last run V(ycopy) - V(y)
@@ -76,7 +77,7 @@ the R3 count. Its random part is not trimmed either, and no mismatch run was mad
 
 The follower made start-up worse. With an 8/20 output device and no sink limit, VREF_core rose 193 mV above its
 settled value before the search and was 4.5 mV off when the search began, against 50 and 1 mV (startup bench, tt,
-10 us ramp; the first-cut core gives 32.9 and -0.32 mV there). The figures move with the output stage:
+10 us ramp). The first-cut core gives 32.9 and -0.32 mV there. The figures move with the output stage:
 
 | Output stage | Peak, mV | Error at the search, mV | Supply, uA | Bow, mV |
 |---|---|---|---|---|
