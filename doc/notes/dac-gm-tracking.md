@@ -109,3 +109,55 @@ devices, 1.62 V, -40 C and low resistors the V-I loop is 52 mV off at code 16, w
 less VSD than at ss_cold), and code 31 again finds the state with the DAC off (VREF_core 1.276 V). With ff devices,
 1.98 V, 85 C and high resistors the loop does not settle at code 16 (oout 1.5 mV above VG) because the start-up
 injector is half on at 85 C: its gate at 0.72 V, 4 uA into it, the sense node at 0.737 V (hand operating point).
+
+## Third pass: the input pair's VSD, and what the flat unit does
+
+The second pass ended on the input pair's VSD, so the third began by taking the flat DAC of the circuit apart with
+hand operating points of the trim deck at code 16 (all three corners, schematic). The pair's gm hardly moves with
+temperature: one finger gives 4.25, 4.33 and 4.30 uS at -40, 27 and 85 C at tt, and stays within -2.3 and +1.1% of its
+27 C value at ss_cold and ff_hot. The flat unit is what moves. Its copy ratio to MF falls 17% from -40 to 85 C at tt,
+24% at ss_cold and 12% at ff_hot (see DAC unit copied from MF), and twice the unit over the side's gm gives 812, 716 and
+667 uV at tt against the bench's 822, 736 and 677 uV. So the falling VSD was not what drove the drift of the flat DAC.
+
+| Attempt | Run | Step at -40, 27 and 85 C | Drift |
+|---|---|---|---|
+| 1. Folding nodes follow the common source: an lvt NMOS follower (20/1) from cs onto nw, over two nbias units, in place of the diode xmnw | trim_step, tt | 822.0, 728.0, 660.0 uV | 12.9% |
+| 2. Flat DAC with every unit a string of MF's own 2/8 device (36 in series a unit), OTA as before | trim_step, tt, ss_cold, ff_hot | 658.1, 648.0, 653.1; 650.9, 642.0, 647.7; 677.4, 660.9, 666.4 uV | 1.55, 1.40, 2.49% |
+| 3. Flat DAC from one 2/8 copy of MF through an NMOS mirror into lvt 0.42/8 strings, with a diode of 40 units, OTA as before | trim_step, ss_cold, ff_hot | 626.1, 625.5, 618.5; 663.0, 645.2, 649.8 uV | 1.12, 2.75% |
+| 4. Attempt 3 with the cascode bias on 15 res_xhigh_po units in place of xmnw, and 1.8 pF on nbc (added after the trim_step runs, which are DC) | trim_step, tt, ss_cold, ff_hot | 612.1, 608.3, 614.9; 600.7, 605.7, 608.4; 627.2, 618.3, 623.3 uV | 1.07, 0.83, 1.44% |
+
+Attempt 1 held the VSD at 0.51, 0.42 and 0.35 V at tt (0.54 to 0.38 V at ss_cold, 0.48 to 0.33 V at ff_hot), and the
+step got worse, because gm/I rises with VSD and the old bias had given the cold end the most. The finger's gm at
+-40 C went from 1.7% to 2.5% below its 27 C value (hand operating points, tt). The tt figure of attempt 4 comes from the
+points in its log, since the bench refused the run on the Error line of a failed source-stepping try.
+
+Attempt 2 met the row at tt and ss_cold, but its strings load vgf heavily and the start-up at ss_cold failed
+(DAC unit copied from MF, Failures met on the way). In attempt 3 the unit follows MF within 0.4% at every corner (hand operating points),
+and what is left at ff_hot is the pair's gm, 2.3% under its 27 C value at -40 C with 0.42 V of VSD, while the VSD at
+85 C is only 0.08 V. Attempt 4 therefore goes the other way from attempt 1. The folding nodes sit on xmpc's PTAT
+current through the string, 0.14 to 0.21 V, so the VSD rises at the cold end: 0.90, 0.61 and 0.37 V at tt, 0.99, 0.70
+and 0.46 V at ss_cold, and 0.80, 0.51 and 0.28 V at ff_hot. With 0.14 V on the folding sinks at -40 C they stay
+saturated (about 7 UT). The drop is PTAT only because res_xhigh_po has no temperature coefficient in ngspice, and in
+silicon the resistor's coefficient will change it.
+
+Runs of attempt 4 (schematic, with the core extracted):
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trim_step, drift | 1.07% | 0.83% | 1.44% |
+| trim, reach | 9.16 mV | 9.01 mV | 9.43 mV |
+| loop, phase margin | 53.1 deg | 57.0 deg | 51.0 deg |
+| psrr, rejection at 1 kHz | 74.8 dB | 64.7 dB | 78.3 dB |
+| comparator, offset at the OTA input (no mismatch samples) | -36.4 uV | -30.5 uV | -43.3 uV |
+
+Attempt 4 is not in the circuit, because its start-up fails at ss_cold (startup, ss_cold, 10 us ramp). VREF_core
+hangs at 0.77 to 0.82 V from 20 to 35 us, the search ends at code 31, and the bench finds no sound operating point for
+code 31 held. Code 16 held solves normally there (VREF 1.1456 V). The resistor bias is what holds the loop low,
+since attempt 3's DAC with the diode bias starts (same bench: code 15, VREF 1.1587 V, ready at 36.04 us), though with
+VREF_core 34.6 mV short where the search begins against 19.2 mV in the last CI run of the circuit as it is. Tempco, the offset rows,
+vi_loop, noise and the crossings have not been run on either.
+
+One more thing to watch: with the resistor bias (hand operating points, tt, code 16, attempt 2's DAC) V(B) - V(A)
+moved from -0.6, 25.6 and 66 uV to -164, -79 and -9 uV at -40, 27 and 85 C. Gained 15 times at VREF, that change over
+temperature is worth about 1 mV of VREF, and it would show in the box coefficient.
+
