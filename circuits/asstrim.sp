@@ -57,7 +57,7 @@ xbuffer vdd vss vfilt vref vref vg pd buffer
 
 * amplifier and trim
 xota vdd vss b a vgo vg oout vgs dacp dacn cal cal_b srch srch_b ota
-xdac vdd vgf t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b dacp dacn dac
+xdac vdd vss vgf t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b dacp dacn dac
 xlatch vdd vss oout vgs lclk pd cmp latch
 
 * Wire loads between blocks, estimated until the blocks are placed

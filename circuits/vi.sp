@@ -32,7 +32,13 @@ xmfb f vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 
 
 * Dominant pole at VGF, 2 pF to vdd so that MF and M4 keep their VSG
 * Kept small because VGF slews about 1.5 V down from the reset level before MF conducts.
-xcc vgf vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* The 62 kOhm in series puts a zero near the loop's crossover. The DAC's unit gates once loaded VGF, and
+* without them the margin fell to 48 deg at ss_cold, while a larger capacitor slowed the wake and raised
+* the start-up peak of VREF_core to 60 mV.
+xcc vz vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xrz1 vgf rz1 vss sky130_fd_pr__res_xhigh_po w=2 l=20
+xrz2 rz1 rz2 vss sky130_fd_pr__res_xhigh_po w=2 l=20
+xrz3 rz2 vz vss sky130_fd_pr__res_xhigh_po w=2 l=20
 
 * Power-down pull-up, holds MF and M4 off in reset
 xmpu vgf pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
