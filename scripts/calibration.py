@@ -93,6 +93,7 @@ MIDDLE = 16
 NODESET = decks.bench_file("operating_point.sp")
 CELSIUS = list(range(-40, 90, 5))
 PLAUSIBLE = (0.9, 1.5)
+FILTER_GAP = 0.02
 # The middle of R_filt, where a false point of res_xhigh_po shows first
 FILTER_MIDDLE = "v(xanalog.xfilter.rf14)"
 # A temperature whose operating point lands on a false point is solved again this far away
@@ -163,8 +164,11 @@ def _middle_start(offset_mv, open_r3):
 
 
 def _sound(vref, middle):
+    """No DC current flows in R_filt once ready, so its middle sits within the buffer's offset of VREF; a point
+    that parts them by more than FILTER_GAP is false, even with VREF in range (0.38 V against 1.004 V was seen)."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    return PLAUSIBLE[0] < vref < PLAUSIBLE[1] and -0.1 < middle < vdd + 0.1
+    return (PLAUSIBLE[0] < vref < PLAUSIBLE[1] and -0.1 < middle < vdd + 0.1
+            and abs(vref - middle) < FILTER_GAP)
 
 
 def node_set(log):
@@ -206,8 +210,10 @@ def _solve(code, body, node_set, temperatures):
     settings = [temperatures[name] for name in names]
     # The loop's vectors are made before any analysis, so that they stay visible from every plot. temps has
     # one spare element, because a vector of one is a scalar that cannot be indexed.
+    # At the default reltol of 1e-3 Newton stops within about a millivolt of VREF, and single points of the sweep
+    # landed 0.1 to 0.4 mV off the curve, as large as the bow being measured.
     deck = "\n".join([
-        f"* VREF with code {code} held, over temperature", *body, node_set, ".control",
+        f"* VREF with code {code} held, over temperature", *body, node_set, ".control", "option reltol=1e-5",
         f"let temps = vector({len(settings) + 1})", *(f"let temps[{index}] = {value:g}" for index, value in enumerate(settings)),
         "let celsius = 0", "let now = 0", "let middle = 0", "let k = 0",
         f"while k < {len(names)}", "let celsius = temps[k]", "option temp = $&celsius", "op",

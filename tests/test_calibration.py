@@ -1,0 +1,34 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import calibration  # noqa: E402
+
+
+@pytest.fixture(autouse=True)
+def supply(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+
+
+def test_settled_point_is_sound():
+    assert calibration._sound(1.15509, 1.15506)
+
+
+def test_false_point_inside_the_filter():
+    # seen at ff_hot, 45 C, code 28: VREF in range, the filter's middle far from it
+    assert not calibration._sound(1.0037, 0.380489)
+    assert not calibration._sound(0.380489, 1.0037)
+
+
+def test_gap_either_way():
+    assert calibration._sound(1.15, 1.15 + 0.019)
+    assert calibration._sound(1.15 + 0.019, 1.15)
+    assert not calibration._sound(1.15, 1.15 + 0.021)
+    assert not calibration._sound(1.15 + 0.021, 1.15)
+
+
+def test_out_of_range():
+    assert not calibration._sound(1.6, 1.6)
+    assert not calibration._sound(1.15, float("nan"))
