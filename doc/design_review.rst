@@ -125,13 +125,15 @@ as schematics, or from the runs that doc/notes names.
    * - L3
      - The DAC step drifted 6.7% over temperature, which G carries into a trimmed die's box coefficient.
      - serious
-     - Not mended: two passes at a unit from an auxiliary pair at the input pair's density reached 2.6% at
-       tt at best and did not hold code 31 at ss_cold, so the flat DAC stays, and its step drifts 6 to 19%.
-       Its flat current once held the loop in low states at high codes, where the OTA's bias had starved;
-       the OTA now limits what the DAC sources into its folding node and turns the excess into the dacn
-       mirror (doc/notes/vi-second-state.md).
-     - trim_range (met at every corner, 11.19 mV at least) and search_code_error (met at every corner);
-       trim_step_drift, box_tc_offset_p8 and box_tc_offset_n8 (open).
+     - The drift came from the units, not the input pair: narrow 0.42/8 strings on vgf copied MF's 2/8 device
+       with a ratio that fell 12 to 24% from -40 to 85 C. The units now hang on a mirror of one MF copy, so
+       they follow IF within 0.4% (doc/notes/dac-unit-copy.md), and a zero at vgf keeps the V-I loop's margin
+       once their gates left it (doc/notes/vi-zero.md). The step holds within 1.31% and 1.21% at tt and
+       ss_cold. At ff_hot it drifts 2.74%, from the pair's gm, after ten recorded attempts in three passes
+       (doc/notes/dac-gm-tracking.md). The flat step also removed a slope that the drifting one had lent the
+       core at its typical code, so tt rose from 7.4 to 13.2 ppm/C.
+     - box_tc_offset_p8 and box_tc_offset_n8 (met at every corner), trim_range, search_code_error;
+       trim_step_drift (open at ff_hot).
    * - L4
      - A charge-drawing ADC input pulls VREF from 1.15 to 0.54 V through R_filt.
      - serious

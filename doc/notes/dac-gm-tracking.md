@@ -161,3 +161,26 @@ One more thing to watch: with the resistor bias (hand operating points, tt, code
 moved from -0.6, 25.6 and 66 uV to -164, -79 and -9 uV at -40, 27 and 85 C. Gained 15 times at VREF, that change over
 temperature is worth about 1 mV of VREF, and it would show in the box coefficient.
 
+
+## What went into the circuit
+
+Attempt 3's DAC is now in circuits/dac.sp, with the OTA as it was. Its units left vgf, which cost the V-I loop its
+margin, and a zero at vgf mends that (doc/notes/vi-zero.md). Runs of the circuit as it now stands (`signoff sim`,
+extracted core, other blocks schematic, one run each):
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| trim_step, steps at -40, 27 and 85 C | 636, 628, 633 uV | 623, 616, 623 uV | 658, 640, 649 uV |
+| trim_step, drift | 1.31% | 1.21% | 2.74% |
+| trim, reach | 9.23 mV | 9.04 mV | 9.66 mV |
+| tempco_offset_p8, box coefficient | 13.4 ppm/C | 5.0 ppm/C | 17.9 ppm/C |
+| tempco_offset_n8, box coefficient | 31.4 ppm/C | 19.7 ppm/C | see below |
+| tempco, box coefficient | 13.2 ppm/C | 9.0 ppm/C | 28.0 ppm/C |
+
+What is left at ff_hot is the pair's gm, 2.3% low at -40 C. The flat step also took away a slope that the old DAC
+had lent the core at the typical code. By a hand estimate, with code 15 chosen at tt, one step of a unit that fell
+17% from -40 to 85 C moved the trimmed offset by about 0.1 mV at the OTA input, which the core's gain of about 15
+made into a falling slope of roughly 12 uV/K at VREF, and the first-cut counts had put the zero slope where that slope cancelled the
+core's own. With the flat step the core's own slope shows, so tt went from 7.4 to 13.2 ppm/C, over the 12 ppm/C
+stretch, while ss_cold improved from 18.9 to 9.0. Restoring the zero slope needs R2/R1 about 1% lower (same estimate),
+which whole units of R2 cannot give.

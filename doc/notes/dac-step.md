@@ -15,3 +15,6 @@ The step must hold within 2% over -40 to 85 °C. The trim bench gives, at the th
 | ff_hot | 9.88 mV | 699 uV | 667 uV | 660 uV |
 
 At tt the step is 6.7% larger at -40 °C and 2.7% smaller at 85 °C than at 27 °C. The lvt pair alone, on a PTAT current, already gives +3.5% and -0.9% at W/L 1600/0.35, and +5.3% and -1.6% at 1600/0.5, because the model's subthreshold slope factor grows toward the cold end. Even at an inversion coefficient well under 0.1 the step is not flat in this model. Sweeps of the pair with a bias that is part PTAT and part flat showed that about one quarter flat current flattens it to within 2% (W/L 800/0.5), but the OTA has no flat reference among its ports. A port for vgf on the OTA, or a flat part added through the DAC, would close this.
+
+The units are no longer copies of MF on vgf. They hang on a mirror of one MF copy (doc/notes/dac-unit-copy.md),
+because the narrow strings' ratio to MF fell with temperature, and that, not the pair, was most of the drift above.

@@ -17,7 +17,8 @@ and more toward the cold end.
 
 ## Failures met on the way
 
-These came up in the third pass of the note Trim step that tracks the input pair's gm, and none of the changes is in the circuit yet.
+These came up in the third pass of the note Trim step that tracks the input pair's gm. The mirrored DAC of the first row's fix is now
+in the circuit, and the resistor bias of the second row is not.
 
 | Run | What was seen | Cause | Fix |
 |---|---|---|---|

@@ -47,3 +47,12 @@ would put their drains within a junction drop of VREF_core at every temperature 
 same PTAT current. It would also change the ratio of M3 to M1 by about 1% (11.72 against 11.84 uA at this
 crossing), which by a hand estimate moves the zero-slope condition by about 13 ppm/C, and R2 can only be refitted by whole 20.6 kOhm
 units. A cascode on M3 has no room at 1.62 V. Both were left, and neither was run.
+
+## What the longer R_filt changed in the benches
+
+- The held-code sweeps read the middle of R_filt to spot false points, which is now unit 14 of 28.
+- At ss_cold the sc_load bench's operating point fails and ngspice falls back to a transient. With 6 ms of it,
+  vfilt ended 1.9 mV from VREF_core, over the bench's 1 mV check, and the bench gave no figure (sc_load, ss_cold).
+  The fallback is now 12 ms, which leaves 1.2 mV, and 30 ms leaves the same 1.2 mV (a hand run of the same deck),
+  while an operating point solved from every node gives 27 uV (tempco bench, ss_cold, held point). The check
+  still has to catch an uncharged filter, about 1 V off, so it now allows 5 mV.

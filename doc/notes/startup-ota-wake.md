@@ -184,3 +184,12 @@ little as the core loop follows. VREF_core only reaches about 0.9 V near 18 us, 
 about 1.7 time constants are left before the search at 23.24 us. A faster V-I loop alone cannot bring the error
 under 1 mV at ss_cold. C_filt must stay off VREF_core until it is near its value, or be charged by a source of its
 own, and the bypass must not then dump charge into VREF_core when it closes.
+
+## With the DAC on its own mirror
+
+The DAC's units now hang on a mirror of one MF copy (doc/notes/dac-unit-copy.md), and that mirror wakes after MF.
+A copy of the startup bench's deck at tt (10 us ramp, to 30 us) shows vgu at 1.795 V until 18.5 us, 0.896 V at
+20 us and 0.873 V, its settled value, from about 23 us. As the DAC's current arrives, VREF_core falls from 1.171 V
+at 19 us to 1.142 V at 21 us and then climbs with the same 3 us time constant, to 1.1477 V at 23.24 us against
+1.1503 V at code 16 held. So startup_settled at tt went from -0.36 to -1.46 mV (startup bench, tt, 10 us ramp),
+and at ss_cold from -19.6 to -35.3 mV.
