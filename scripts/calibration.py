@@ -94,6 +94,7 @@ NODESET = decks.bench_file("operating_point.sp")
 CELSIUS = list(range(-40, 90, 5))
 PLAUSIBLE = (0.9, 1.5)
 FILTER_GAP = 0.02
+SWEEP_GAP = 2e-3
 # The middle of R_filt, where a false point of res_xhigh_po shows first
 FILTER_MIDDLE = "v(xanalog.xfilter.rf14)"
 # A temperature whose operating point lands on a false point is solved again this far away
@@ -152,7 +153,8 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
         nodes = node_set(log)
         if code == MIDDLE:
             _middle_nodes[(offset_mv, open_r3)] = nodes
-        curve, nudged = _sweep(code, body, nodes) if sweep else (None, 0)
+        gap = found["vref_v"] - found["middle"]
+        curve, nudged = _sweep(code, body, nodes, gap) if sweep else (None, 0)
         results[code] = Held(found["vref_v"], found["vrefc_v"], found["input_mv"], curve, nudged, nodes)
     return results
 
@@ -163,12 +165,15 @@ def _middle_start(offset_mv, open_r3):
     return _middle_nodes[(offset_mv, open_r3)]
 
 
-def _sound(vref, middle):
+def _sound(vref, middle, gap=None):
     """No DC current flows in R_filt once ready, so its middle sits within the buffer's offset of VREF; a point
-    that parts them by more than FILTER_GAP is false, even with VREF in range (0.38 V against 1.004 V was seen)."""
+    that parts them by more than FILTER_GAP is false, even with VREF in range (0.38 V against 1.004 V was seen).
+    Along a sweep that offset moves by a fraction of a millivolt, so a point whose gap is more than SWEEP_GAP from
+    the held point's own gap is false too (18 mV with VREF 23 mV low was seen at ff, 1.98 V, -30 C)."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    return (PLAUSIBLE[0] < vref < PLAUSIBLE[1] and -0.1 < middle < vdd + 0.1
-            and abs(vref - middle) < FILTER_GAP)
+    sound = (PLAUSIBLE[0] < vref < PLAUSIBLE[1] and -0.1 < middle < vdd + 0.1
+             and abs(vref - middle) < FILTER_GAP)
+    return sound and (gap is None or abs(vref - middle - gap) < SWEEP_GAP)
 
 
 def node_set(log):
@@ -180,8 +185,9 @@ def node_set(log):
     return ".nodeset " + " ".join(f"v({name})={value}" for name, value in nodes)
 
 
-def _sweep(code, body, node_set):
-    """([(temperature, VREF)] from -40 to 85 C, points nudged), one operating point each from the full node set."""
+def _sweep(code, body, node_set, gap):
+    """([(temperature, VREF)] from -40 to 85 C, points nudged), one operating point each from the full node set.
+    gap is VREF less the middle of R_filt at the held point."""
     points = _solve(code, body, node_set, {celsius: celsius for celsius in CELSIUS})
     if points is None:
         # one point overflowed and stopped the whole run, so each is solved on its own
@@ -190,13 +196,13 @@ def _sweep(code, body, node_set):
             points.update(_solve(code, body, node_set, {celsius: celsius}) or {celsius: (float("nan"), float("nan"))})
     nudged = 0
     for nudge in NUDGES:
-        wrong = [celsius for celsius, (vref, middle) in points.items() if not _sound(vref, middle)]
+        wrong = [celsius for celsius, (vref, middle) in points.items() if not _sound(vref, middle, gap)]
         if not wrong:
             break
         nudged += len(wrong)
         for celsius in wrong:
             points.update(_solve(code, body, node_set, {celsius: celsius + nudge}) or {})
-    wrong = [(celsius, vref) for celsius, (vref, middle) in points.items() if not _sound(vref, middle)]
+    wrong = [(celsius, vref) for celsius, (vref, middle) in points.items() if not _sound(vref, middle, gap)]
     if wrong:
         raise spice.SpiceError(f"the sweep with code {code} left the reference's range at {wrong[0][0]:g} C "
                                f"({wrong[0][1]:.4g} V) and 0.01 K either side, a false or off operating point")

@@ -32,3 +32,18 @@ def test_gap_either_way():
 def test_out_of_range():
     assert not calibration._sound(1.6, 1.6)
     assert not calibration._sound(1.15, float("nan"))
+
+
+def test_sweep_point_off_the_held_gap():
+    # seen at ff, 1.98 V, -30 C: in range and within 20 mV of the filter's middle, yet 18 mV off the held gap
+    held_gap = 1.14771 - 1.1477
+    assert calibration._sound(1.14816, 1.14815, held_gap)
+    assert not calibration._sound(1.12503, 1.14345, held_gap)
+    assert calibration._sound(1.12503, 1.14345)
+
+
+def test_sweep_gap_either_way():
+    assert calibration._sound(1.15, 1.15 - 0.0039, 0.002)
+    assert calibration._sound(1.15, 1.15 - 0.0001, 0.002)
+    assert not calibration._sound(1.15, 1.15 - 0.0041, 0.002)
+    assert not calibration._sound(1.15, 1.15 + 0.0001, 0.002)

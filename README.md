@@ -137,28 +137,31 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 
 ## Limitations
 
-- The start-up clamp keeps VREF_core from overshooting, but at ss_cold VREF_core still rises slowly from below and
-  is about 19 mV short of its value when the search begins (doc/notes/startup-ota-wake.md). The search still
-  finds its code within one step at every offset run there (code_error bench), and the longer wait before ready
-  (32 cycles) lets the filter take a settled VREF_core (doc/notes/resettle-filter-capture.md).
+- The start-up clamp keeps VREF_core from overshooting, but VREF_core is still short of its value when the search
+  begins, about 35 mV at ss_cold and 1.5 mV at tt. M3 first charges C_filt through the closed bypass, and R2 and
+  Q_out then settle into it with a time constant of about 3 us. The search still finds its code within one step at
+  every offset run (code_error bench), and the longer wait before ready (32 cycles) lets the filter take a settled
+  VREF_core (doc/notes/startup-ota-wake.md, doc/notes/resettle-filter-capture.md).
+- The OTA carries VREF's sensitivity to its own offset with a gain of about 15. The trim DAC's units follow IF
+  through a mirror of one MF copy, so the step holds within 1.3% at tt and ss_cold, but at ff_hot the input pair's
+  gm leaves 2.7% (doc/notes/dac-gm-tracking.md). The flat step also shows the core's own slope at its typical
+  code, so the box coefficient at tt is 13.2 ppm/C, over the 12 ppm/C stretch.
 - The trim DAC's current is flat while the OTA's bias follows VG, so a high code held with a starved bias used to
-  hold the loop in low states (VREF_core 0.78 to 0.92 V at ss_cold). The OTA now limits what the DAC sources into
-  its folding node and turns the excess into the dacn mirror (doc/notes/vi-second-state.md).
-- The OTA carries VREF's sensitivity to its own offset with a gain of about 15, and the flat DAC's step drifts
-  6 to 19% over temperature, so a die trimmed far from code 16 misses the box coefficient by several times. A unit
-  that follows the input pair's gm was tried and is not in the circuit (doc/notes/dac-gm-tracking.md).
-- At ff, 85 C and 1.62 V with low resistors the supply rejection at 1 kHz is 44.3 dB, just short of 45, since MF
-  was made two units to hold the V-I loop at the slow crossing (doc/crossings.md).
+  hold the loop in low states (VREF_core 0.78 to 0.92 V at ss_cold). The OTA limits what the DAC sources into its
+  folding node and turns the excess into the dacn mirror (doc/notes/vi-second-state.md).
+- M3 works at half the VSD of M1 and M2, so the core alone gives about 40 dB of supply rejection at 1 kHz with ff
+  devices, 85 C, 1.62 V and low resistors. R_filt of 20.6 MOhm makes up the rest (doc/notes/rejection-fast-low-supply.md).
 - The successive approximation rounds down, so VREF after trim sits about half a step above its centred value; the
   spread is the same.
-- The bow at tt is near 0.9 mV, because the two R3 carry up to 1.2 uA of Q3's 7 uA and give its current an exponent
-  of 0.38. The counts of the junction fit (doc/fit.toml) rest on a flat current in Q3 and give 107 ppm/C, so the
-  core keeps its first-cut counts (doc/notes/third-junction-current.md).
+- The bow at tt is near 1 mV, because the two R3 carry up to 1.2 uA of Q3's 7 uA and give its current an exponent
+  of 0.38. A follower on the R3 pair removes that on the schematic but upsets the start-up, and the counts of the
+  junction fit (doc/fit.toml) rest on a flat current in Q3 and give 107 ppm/C, so the core keeps its first-cut
+  counts (doc/notes/third-junction-current.md).
 - In ngspice the body of res_xhigh_po has no temperature coefficient and no thermal noise. The noise bench adds each
   body's 4kT/R itself, and in silicon the resistors' coefficient moves the core's and Q3's exponents alike.
 - At ss_cold the operating point of the whole analog part fails every ngspice method from the shared node set, and
-  a 6 ms transient takes its place (the `[spice]` setting in signoff/benches.toml). Benches check VREF and the
+  a 12 ms transient takes its place (the `[spice]` setting in signoff/benches.toml). Benches check VREF and the
   filter node and give no figure from a false point.
 - res_xhigh_po lands on false operating points inside R_filt now and then; the held-code runs solve such a point
-  again 0.01 K away (doc/notes/filter-false-point.md). The trim bench has no such retry, and the step at tt gives
-  no value for that reason.
+  again 0.01 K away (doc/notes/filter-false-point.md). The trim bench has no such retry and solves without source
+  stepping, which overflowed inside res_xhigh_po at tt.
