@@ -27,12 +27,12 @@ def opened_top():
     return top.replace(FOLLOWER, "\n".join(OPENED))
 
 
-def run(name, extra):
+def run(name, extra, start):
     deck = "\n".join([
         f"* buffer loop, {name}", decks.header(), decks.cells(), opened_top(), decks.bench_file("idle_logic.sp"),
         "vsupply vdd 0 {vdd}", calibration.ANALOG, calibration.LOAD, *extra,
         "xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code=16", "ccmp cmp 0 5f",
-        calibration.NODESET,
+        start,
         ".control", "op", "print v(vref) v(xanalog.vfilt) v(xanalog.vrefc)",
         "ac dec 20 1 1g", "let vx1 = v(xanalog.feedback)", f"let ix1 = i({PROBE_V})",
         f"alter {PROBE_V} acmag=0", f"alter {PROBE_I} acmag=1",
@@ -52,7 +52,10 @@ def run(name, extra):
 
 
 def main():
-    for name, value in {**run("alone", []), **run("loaded", EXTRA)}.items():
+    # Both runs start from every node of a held operating point, which has its own retries for the false points
+    # of res_xhigh_po; from the partial node set every method failed at ss, 1.98 V, -40 C.
+    start = calibration.held([calibration.MIDDLE])[calibration.MIDDLE].nodes
+    for name, value in {**run("alone", [], start), **run("loaded", EXTRA, start)}.items():
         print(f"{name} = {value:.4g}")
     return 0
 

@@ -17,30 +17,28 @@ Slow devices at -40 C and 1.62 V are the locked ss_cold corner itself, so their 
 
 ## Results
 
-The psrr, noise and startup rows are from runs on the netlist that CI signs off, with R_filt of 28 units
-(`signoff sim signoff/crossings.toml BENCH --corner CROSSING`, one run of each). The other rows are from
-`make crossings` on the netlist before R_filt was doubled, with MF already of two units; none of those benches has
-R_filt in its loop. The trim bench then forced its cancelling offsets at a nominal step of 0.6 mV, where it
-now takes 0.7 mV. A first pass, with MF of one unit, is described under the failing cases.
+Every figure below is from one `signoff sim signoff/crossings.toml BENCH --corner CROSSING` run of 2026-12-25 on the
+netlist that CI signs off (R_filt of 28 units, the DAC on its own mirror, the zero at vgf). A first pass, with MF of
+one unit, and a second, with the flat DAC on vgf, are described under the failing cases.
 
 | Block and bench | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_low_r | ff_hot_high_r |
 |---|---|---|---|---|---|---|
-| core, tempco | box coefficient | 40 ppm/C | 15.71 | 9.22 | 9.16 | 17.48 |
-| core, tempco | VG droop in an open phase | 2 mV | -0.87 | -0.91 | -0.88 | -0.75 |
-| mirror, psrr | rejection at 1 kHz | 45 dB | 77.9 | 48.5 | 62.8 | 78.1 |
-| vi, vi_loop | phase margin | 50 deg | 54.3 | 66.5 | 61.7 | 57.9 |
-| ota, loop | phase margin | 50 deg | 60.5 | 59.1 | 53.7 | 65.4 |
-| dac, trim | reach at codes 0 and 31 | 8 mV | 12.29 | 11.15 | 12.28 | 11.13 |
-| latch, comparator | offset at the OTA input | 250 uV | -35.4 | -35.2 | -27.5 | -58.6 |
+| core, tempco | box coefficient | 40 ppm/C | 10.28 | 26.20 | 13.71 | 15.32 |
+| core, tempco | VG droop in an open phase | 2 mV | -0.87 | -0.90 | -0.88 | -0.75 |
+| mirror, psrr | rejection at 1 kHz | 45 dB | 77.5 | 48.6 | 63.0 | 78.2 |
+| vi, vi_loop | phase margin | 50 deg | 68.6 | 76.8 | 72.6 | 73.6 |
+| ota, loop | phase margin | 50 deg | 60.3 | 59.1 | 53.6 | 65.1 |
+| dac, trim | reach at codes 0 and 31 | 8 mV | 9.17 | 9.55 | 9.82 | 9.10 |
+| latch, comparator | offset at the OTA input | 250 uV | -35.4 | -35.2 | -27.7 | -58.6 |
 | startup, startup (10 us ramp) | settling | 40 us | 36.04 | 36.04 | 36.04 | 36.04 |
-| startup, startup | VREF once ready | 1.10 to 1.30 V | 1.1616 | 1.1625 | 1.1618 | 1.1493 |
-| startup, startup | peak of VREF_core above its final value | 50 mV | 27.3 | -159 | 21.8 | -3.1 |
-| startup, startup | VREF_core from its final value at the search's start | 1 mV | **3.36** | **-159** | **3.03** | **-3.86** |
+| startup, startup | VREF once ready | 1.10 to 1.30 V | 1.1590 | 1.1615 | 1.1600 | 1.1492 |
+| startup, startup | peak of VREF_core above its final value | 50 mV | 20.5 | -168 | 14.8 | -5.7 |
+| startup, startup | VREF_core from its final value at the search's start | 1 mV | 0.04 | **-168** | **2.28** | **-5.71** |
 | filter and buffer, noise | noise at 10 kHz | 250 nV/rtHz | 39.2 | 57.0 | 43.9 | 50.3 |
 | buffer, buffer_loop | phase margin, C_out alone | 60 deg | 79.4 | 70.5 | 76.3 | 73.7 |
 | buffer, buffer_loop | phase margin, 50 pF more | 60 deg | 86.9 | 83.4 | 85.9 | 85.1 |
 
-The supply current at ff_hot_lv is 92.1 uA once ready (startup bench). The specification states the supply current
+The supply current at ff_hot_lv is 93.9 uA once ready (startup bench). The specification states the supply current
 at typical alone, so no limit applies there.
 
 ## Failing cases
@@ -52,7 +50,7 @@ VDS left, and f stood 45 to 57 mV below VREF_core, so the trim bench gave no rea
 
 **ff_hot_lv, the rejection (mended).** At ff, 85 C and 1.62 V with low resistors the rejection at 1 kHz was 44.3 dB
 against 45. M3 works there at 0.47 V of VSD against 0.98 V for M1 and M2, and the core loop cannot cancel the
-difference of their output conductances. R_filt is now twice as long, which gives 48.5 dB
+difference of their output conductances. R_filt is now twice as long, which gives 48.6 dB
 (doc/notes/rejection-fast-low-supply.md).
 
 **ff_hot_high_r, the start-up (mended).** At ff, 85 C and 1.98 V with high resistors the search chose code 16,
@@ -61,6 +59,16 @@ against 40. The last code was applied only 16 cycles before the filter's bypass 
 VREF_core that had not settled and then crept toward it through R_filt (doc/notes/resettle-filter-capture.md). The
 logic now waits 32 cycles, and the same crossing settles at 36.04 us (VREF 1.1493 V at ready).
 
-**Every crossing, the start-up's settling.** VREF_core is 3.0 to 159 mV from its value where the search begins,
-as at ss_cold (the project row startup_settled, doc/notes/startup-ota-wake.md). At ff_hot_lv it was still 159 mV
-low, yet the search chose code 15, as at two other crossings, and VREF settled within 0.5% by 29.96 us.
+**ff_hot_high_r, a false point in the tempco sweep (mended in the bench).** With the DAC on its own mirror the
+first run gave 171.6 ppm/C, from one point at -30 C with VREF 23 mV under its neighbours and the middle of R_filt
+18 mV from VREF. The sweep now refuses a point whose gap between VREF and the filter's middle strays more than 2 mV
+from the held point's own and solves it again 0.01 K away, which gives 15.32 ppm/C.
+
+**ss_cold_hv, the buffer's loop bench (mended in the bench).** With the DAC on its own mirror every ngspice method
+failed at the operating point from the partial node set, the transient fallback included. The bench now starts from
+every node of the held point at code 16, as the V-I loop's bench does.
+
+**Every crossing but one, the start-up's settling.** VREF_core is 2.3 to 168 mV from its value where the search
+begins, as at ss_cold (the project row startup_settled, doc/notes/startup-ota-wake.md), and within 0.04 mV only at
+ss_cold_hv. At ff_hot_lv it was still 168 mV low, yet the search chose code 15, as at two other crossings, and VREF
+settled within 0.5% by 29.95 us.
