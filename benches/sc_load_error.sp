@@ -25,8 +25,8 @@ meas tran vrefc_unloaded avg v(xanalog.vrefc) from=3u to=4.9u
 let filter_gap = abs(vfilt_unloaded - vrefc_unloaded)
 
 * A failed operating point leaves vfilt uncharged behind R_filt, and a false one puts VREF out of range;
-* neither may give a figure. The transient fallback at ss_cold ends with 1.2 mV across R_filt, with 12 ms or
-* 30 ms alike, where an operating point solved from every node gives 27 uV, so the gap allowed is 5 mV.
+* neither may give a figure. The transient fallback ends with 1.2 to 1.9 mV across R_filt (6 to 30 ms of it),
+* where an operating point solved from every node gives 27 uV, so the gap allowed is 5 mV.
 if (vref_unloaded > 0.9) and (vref_unloaded < 1.5) and (filter_gap < 5m)
   meas tran vref_loaded avg v(vref) from=30u to=35u
   let error_mv = 1e3*abs(vref_loaded - vref_unloaded)

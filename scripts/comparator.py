@@ -72,11 +72,18 @@ def start(code=CODE):
     """The node set of the closed loop at the code, from which every trial's operating point is solved.
 
     Each trial's transient begins from its own operating point. From the partial node set alone 3 of 5 mismatch
-    samples met a point where the kit's resistor model overflowed, and one trial began 2.7 V off.
+    samples met a point where the kit's resistor model overflowed, and one trial began 2.7 V off. A start point
+    that still overflows is solved 0.01 K away, which only seeds the node set.
     """
-    log = decks.run("\n".join(["* latch offset, start point", *body(code), calibration.NODESET, ".control", "op",
-                               "print all", ".endc", ".end"]), "comparator_start")
-    return calibration.node_set(log)
+    corner = float(os.environ["SIGNOFF_TEMP"])
+    for nudge in (0.0, *calibration.NUDGES):
+        setting = [f"option temp = {corner + nudge:g}"] if nudge else []
+        log = calibration.run_or_overflow("\n".join(["* latch offset, start point", *body(code), calibration.NODESET,
+                                                     ".control", *setting, "op", "print all", ".endc", ".end"]),
+                                          "comparator_start")
+        if log is not None:
+            return calibration.node_set(log)
+    raise spice.SpiceError("the start point overflowed inside res_xhigh_po at the corner and 0.01 K either side")
 
 
 def deck(start_set, code=CODE):

@@ -70,7 +70,7 @@ def deck(start_set, points=POINTS):
                   f"echo trim_point {code} {'corner' if celsius is None else celsius} $&input $&vrefc $&vi_error $&gap"]
     # Source stepping overflows inside res_xhigh_po at some held points and prints an error before the transient
     # fallback solves them, so it is left out here. Every point is still checked for the settled loop.
-    return "\n".join(["* offset trim with held codes", *body(), start_set, ".control", "optran 1 1 0 10u 12m 0", *steps,
+    return "\n".join(["* offset trim with held codes", *body(), start_set, ".control", "optran 1 1 0 10u 6m 0", *steps,
                       ".endc", ".end"])
 
 

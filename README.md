@@ -159,9 +159,9 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
   counts (doc/notes/third-junction-current.md).
 - In ngspice the body of res_xhigh_po has no temperature coefficient and no thermal noise. The noise bench adds each
   body's 4kT/R itself, and in silicon the resistors' coefficient moves the core's and Q3's exponents alike.
-- At ss_cold the operating point of the whole analog part fails every ngspice method from the shared node set, and
-  a 12 ms transient takes its place (the `[spice]` setting in signoff/benches.toml). Benches check VREF and the
-  filter node and give no figure from a false point.
+- At ss_cold the operating point of the whole analog part can fail every ngspice method from the shared node set,
+  and a 6 ms transient takes its place (the `[spice]` setting in signoff/benches.toml). It stops a millivolt or two
+  from the true point, so benches check VREF and the filter node and give no figure from a false point.
 - res_xhigh_po lands on false operating points inside R_filt now and then; the held-code runs solve such a point
   again 0.01 K away (doc/notes/filter-false-point.md). The trim bench has no such retry and solves without source
   stepping, which overflowed inside res_xhigh_po at tt.

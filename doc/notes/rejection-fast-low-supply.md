@@ -53,6 +53,10 @@ units. A cascode on M3 has no room at 1.62 V. Both were left, and neither was ru
 - The held-code sweeps read the middle of R_filt to spot false points, which is now unit 14 of 28.
 - At ss_cold the sc_load bench's operating point fails and ngspice falls back to a transient. With 6 ms of it,
   vfilt ended 1.9 mV from VREF_core, over the bench's 1 mV check, and the bench gave no figure (sc_load, ss_cold).
-  The fallback is now 12 ms, which leaves 1.2 mV, and 30 ms leaves the same 1.2 mV (a hand run of the same deck),
-  while an operating point solved from every node gives 27 uV (tempco bench, ss_cold, held point). The check
-  still has to catch an uncharged filter, about 1 V off, so it now allows 5 mV.
+  12 ms left 1.2 mV and 30 ms the same 1.2 mV (a hand run of the same deck), while an operating point solved from
+  every node gives 27 uV (tempco bench, ss_cold, held point). The check still has to catch an uncharged filter,
+  about 1 V off, so it now allows 5 mV.
+- The CI run with a 12 ms fallback took 2004 s against 1495 s before. Most of it was held operating points at tt
+  that now failed Newton and took the fallback, about 50 s each, and stopped about 1 mV from the point that gmin
+  stepping finds once every inner node of R_filt is in the shared node set (a hand run of the code_error bench's
+  held point at code 28, 5 s). The shared node set now holds those nodes, and the fallback is back at 6 ms.
