@@ -89,7 +89,7 @@ Review of the first landing
 
 The first landing was read block by block and its sign-off run repeated, with mismatch switched on in one block
 at a time and the search's inner nodes saved. A third reading then checked the revised plan by hand and added
-V1 to V3. Figures below are from ``signoff sim`` runs of 2026-12-25, on the extracted core with the other blocks
+V1 to V3. Figures below are from the CI run of 2026-12-25 on 1f79410, on the extracted core with the other blocks
 as schematics, or from the runs that doc/notes names.
 
 .. list-table::
@@ -115,21 +115,21 @@ as schematics, or from the runs that doc/notes names.
      - blocking
      - Settle is 64 cycles. The cause was the OTA waking 3.6 to 7.6 us after the injector had pulled VG to
        ground. The injector is now a clamp that only stops VG rising above a replica of M1's gate, and a
-       bias start wakes nbias and pbias with it, so VREF_core no longer rails (peak 32.7 mV at tt,
-       -13.1 at ss_cold, 39.0 at ff_hot in the CI run). At ss_cold it rises slowly from below and is 19.3 mV
-       low where the search begins, after three rounds of attempts (doc/notes/startup-ota-wake.md). The
+       bias start wakes nbias and pbias with it, so VREF_core no longer rails (peak 23.7 mV at tt,
+       -19.8 at ss_cold, 30.1 at ff_hot in the CI run). It approaches from below and is 35.4 mV low at ss_cold
+       and 1.48 mV at tt where the search begins, after four rounds of attempts (doc/notes/startup-ota-wake.md). The
        logic waits 32 cycles after the search before ready, so the filter takes a settled VREF_core
        (doc/notes/resettle-filter-capture.md).
      - startup (met at every corner and both ramps, 36.04 us), startup_peak, startup_offset_p8 and
-       startup_offset_n8 (met); startup_settled (open at ss_cold).
+       startup_offset_n8 (met); startup_settled (open at tt and ss_cold).
    * - L3
      - The DAC step drifted 6.7% over temperature, which G carries into a trimmed die's box coefficient.
      - serious
      - The drift came from the units, not the input pair: narrow 0.42/8 strings on vgf copied MF's 2/8 device
        with a ratio that fell 12 to 24% from -40 to 85 C. The units now hang on a mirror of one MF copy, so
        they follow IF within 0.4% (doc/notes/dac-unit-copy.md), and a zero at vgf keeps the V-I loop's margin
-       once their gates left it (doc/notes/vi-zero.md). The step holds within 1.31% and 1.21% at tt and
-       ss_cold. At ff_hot it drifts 2.74%, from the pair's gm, after ten recorded attempts in three passes
+       once their gates left it (doc/notes/vi-zero.md). The step holds within 1.31% and 1.33% at tt and
+       ss_cold in the CI run. At ff_hot it drifts 2.14%, from the pair's gm, after ten recorded attempts in three passes
        (doc/notes/dac-gm-tracking.md). The flat step also removed a slope that the drifting one had lent the
        core at its typical code, so tt rose from 7.4 to 13.2 ppm/C.
      - box_tc_offset_p8 and box_tc_offset_n8 (met at every corner), trim_range, search_code_error;
@@ -144,7 +144,7 @@ as schematics, or from the runs that doc/notes names.
      - Noise at ff_hot left no room for the buffer.
      - serious
      - C_filt of 30 pF; the buffer's input pair is sized for noise. R_filt was later doubled for supply rejection.
-     - noise_10k at every corner: 59.9, 48.9 and 86.2 nV/rtHz, under the 120 stretch.
+     - noise_10k at every corner: 45.8, 39.2 and 57.7 nV/rtHz, under the 120 stretch.
    * - L6
      - VG drooped 25 mV over the 8 us open search at ff_hot.
      - serious
@@ -157,7 +157,7 @@ as schematics, or from the runs that doc/notes names.
      - A real state: at ff, 1.98 V, -40 C the sense's trip sat at the running core's own VREF_core and
        half turned the injector on. The injector now lets go only when VREF_core is above its trip and a
        copy of M1's current shows the core running, and the trip sits at 0.43 to 0.62 V.
-     - The tempco bench at ff_hot: 29.76 ppm/C, with the -40 C point on the curve.
+     - The tempco bench at ff_hot: 21.64 ppm/C, with the -40 C point on the curve.
    * - L8
      - 5 of 60 mismatch runs gave no value.
      - serious
@@ -178,7 +178,8 @@ as schematics, or from the runs that doc/notes names.
      - The correction removed only half of the bow (1.21 mV at tt).
      - serious
      - Found: the two R3 carry up to 1.2 uA of Q3's 7 uA, so Q3's current has an exponent of 0.38 and a
-       larger W defeats itself. Not yet mended: 0.87 mV at tt in the CI run of 2026-12-25.
+       larger W defeats itself. A follower on the R3 pair brings it to 0.08 mV on the schematic but upsets the
+       start-up, so it is not in. 1.04 mV at tt in the CI run of 2026-12-25.
      - The stretch rows bow and bow_r3_open (tempco and tempco_r3_open).
    * - V1
      - Restoring X1 from a sampled copy is charge sharing.
@@ -194,8 +195,8 @@ as schematics, or from the runs that doc/notes names.
      - The supply budget rested on an unsized cut of the OTA.
      - serious
      - The OTA's second stage runs at 6 uA instead of 13.5, with a nulling resistor of one unit to keep
-       the margin; the IP draws 67.4 uA at tt with the buffer in.
-     - supply_current, phase_margin (56.2, 59.9, 59.6 deg) and psrr_1k (73.5, 63.4, 76.9 dB).
+       the margin; the IP draws 68.9 uA at tt with the buffer in.
+     - supply_current (68.9 uA), phase_margin (56.4, 59.8, 59.5 deg) and psrr_1k (75.3, 65.6, 77.6 dB).
 
 Changes made during the first cut
 ---------------------------------

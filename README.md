@@ -39,33 +39,34 @@ its own code, then opens it with the inputs shorted and lets a StrongARM latch d
 ## Results
 
 The circuit works at every corner with the logic co-simulated, the search finds its code within one step with
-offsets of -7.8 to +7.8 mV at every corner, and every locked transistor row is met at tt, ss_cold and ff_hot. What
-is still missed is the trim step's drift over temperature, so a die with a large offset misses the box
-coefficient, and the start-up's settling before the search at ss_cold. Every figure below comes from the CI run of
-2026-12-25 (`bash .ci/run` on a clean clone, 1693 s on 8 cores, last line SIGNOFF OPEN) on the extracted core with
-the other blocks as schematics. The list of what is still open, with the figure of each miss, is signoff/pending,
-and the crossings of the ranges are in doc/crossings.md.
+offsets of -7.8 to +7.8 mV at every corner, and every locked transistor row is met at tt, ss_cold and ff_hot. A die
+trimmed far from code 16 now holds the box coefficient too, because the trim DAC's units follow IF. What is still
+missed is the trim step's drift at ff_hot, the start-up's settling before the search, and the 12 ppm/C stretch at
+tt. Every figure below comes from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of 1f79410, 2012 s on
+8 cores, last line SIGNOFF OPEN) on the extracted core with the other blocks as schematics. The list of what is
+still open, with the figure of each miss, is signoff/pending, and the crossings of the ranges are in
+doc/crossings.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1618 V | 1.1615 V | 1.1524 V | met |
+| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1606 V | 1.1588 V | 1.1522 V | met |
 | Settling from the ramp's end, 10 and 100 us ramps | 40 us | 36.04 us | 36.04 us | 36.04 us | met |
-| Supply current once ready | 70 uA | 67.4 uA | | | met |
-| Box coefficient after calibration | 40 ppm/C | 7.37 | 18.88 | 29.76 | met |
-| Box coefficient, stretch | 12 ppm/C | 7.37 | | | met (stretch) |
-| Sigma of VREF after calibration, 30 samples | 5 mV | 4.05 mV | | | met |
-| Sigma of VREF before calibration, 30 samples | | 28.6 mV | | | printed |
-| Output noise at 10 kHz | 250 nV/rtHz | 59.9 | 48.9 | 86.2 | met, and the stretch of 120 |
-| Supply rejection at 1 kHz | 45 dB | 73.5 | 63.4 | 76.9 | met |
-| Core loop phase margin | 50 deg | 56.2 | 59.9 | 59.6 | met |
-| Offset trim reach | 8 mV | 11.35 | 12.54 | 11.19 | met |
-| Latch offset at the OTA input | 250 uV | -35.2 | -35.4 | -50.8 | met |
-| Latch offset, 30 samples, mean and 3 sigma | 250 uV | -49.0 to -24.1 | | | met |
+| Supply current once ready | 70 uA | 68.9 uA | | | met |
+| Box coefficient after calibration | 40 ppm/C | 13.24 | 8.97 | 21.64 | met |
+| Box coefficient, stretch | 12 ppm/C | 13.24 | | | missed (stretch) |
+| Sigma of VREF after calibration, 30 samples | 5 mV | 4.58 mV | | | met |
+| Sigma of VREF before calibration, 30 samples | | 22.5 mV | | | printed |
+| Output noise at 10 kHz | 250 nV/rtHz | 45.8 | 39.2 | 57.7 | met, and the stretch of 120 |
+| Supply rejection at 1 kHz | 45 dB | 75.3 | 65.6 | 77.6 | met |
+| Core loop phase margin | 50 deg | 56.4 | 59.8 | 59.5 | met |
+| Offset trim reach | 8 mV | 9.23 | 9.04 | 9.66 | met |
+| Latch offset at the OTA input | 250 uV | -35.4 | -35.4 | -50.8 | met |
+| Latch offset, 30 samples, mean and 3 sigma | 250 uV | -49.0 to -24.0 | | | met |
 | Logic bench failures | 0 | 0 | | | met |
 | Verilog-A model, flow of the logic | | | | | not built |
 
-In the 30 mismatch samples the search chose the ideal code 17 times and one code below it 13 times (codes 10 to
-19), because a successive approximation rounds down. VREF after trim spans 1148.9 to 1164.3 mV.
+In the 30 mismatch samples the search chose the ideal code 11 times and one code below it 19 times (codes 10 to
+19), because a successive approximation rounds down. VREF after trim spans 1146.7 to 1165.2 mV.
 
 Rows of the project's own, from the design review:
 
@@ -73,26 +74,26 @@ Rows of the project's own, from the design review:
 |---|---|---|---|---|---|
 | Search code error, offsets of -7.8 to +7.8 mV | 1 code | 0 to 1 | 0 to 1 | 0 to 1 | met |
 | VG droop in an open phase | 2 mV | -0.88 | -0.86 | -0.85 | met |
-| Peak of VREF_core before the search, 10 and 100 us ramps | 50 mV | 32.5, 32.7 | -13.1, -13.1 | 38.9, 39.0 | met |
-| VREF_core from its final value where the search begins, 10 and 100 us ramps | 1 mV | -0.34, -0.36 | -19.2, -19.3 | -0.03, -0.03 | missed at ss_cold |
+| Peak of VREF_core before the search, 10 and 100 us ramps | 50 mV | 23.6, 23.7 | -19.8, -19.8 | 30.1, 30.1 | met |
+| VREF_core from its final value where the search begins, 10 and 100 us ramps | 1 mV | -1.46, -1.48 | -35.3, -35.4 | -0.19, -0.19 | missed at tt and ss_cold |
 | Start-up with +8 mV forced | 40 us | 36.04 | 36.04 | 36.04 | met |
 | Start-up with -8 mV forced | 40 us | 36.04 | 36.04 | 36.04 | met |
-| Box coefficient with +8 mV forced | 40 ppm/C | 140.9 | 174.1 | 81.3 | missed |
-| Box coefficient with -8 mV forced | 40 ppm/C | 247.7 | 191.9 | 216.3 | missed |
-| Trim step drift over temperature | 2% | no value | 18.9 | 6.5 | missed |
-| VREF error under the switched-capacitor load | 1.1 mV | 0.69 | 0.86 | 0.55 | met |
-| Kick left 700 ns after each sample | 0.56 mV | 0.14 | 0.19 | 0.06 | met |
+| Box coefficient with +8 mV forced | 40 ppm/C | 13.36 | 5.04 | 17.92 | met |
+| Box coefficient with -8 mV forced | 40 ppm/C | 31.40 | 19.68 | 38.97 | met |
+| Trim step drift over temperature | 2% | 1.31 | 1.33 | 2.14 | missed at ff_hot |
+| VREF error under the switched-capacitor load | 1.1 mV | 0.69 | 0.83 | 0.55 | met |
+| Kick left 700 ns after each sample | 0.56 mV | 0.14 | 0.17 | 0.06 | met |
 | Buffer phase margin, C_out alone | 60 deg | 77.2 | 79.3 | 70.0 | met |
 | Buffer phase margin, 50 pF more | 60 deg | 86.3 | 86.8 | 83.3 | met |
-| V-I loop phase margin | 50 deg | 59.8 | 55.3 | 64.2 | met |
+| V-I loop phase margin | 50 deg | 72.9 | 69.7 | 75.4 | met |
 | Supply current with en low | 1 uA | | | 0.113 uA | met |
-| Bow after the best straight line (stretch) | 0.4 mV | 0.87 | | | missed (stretch) |
-| Box coefficient and bow with R3 open (printed) | | 226 ppm/C, 1.96 mV | | | printed |
+| Bow after the best straight line (stretch) | 0.4 mV | 1.04 | | | missed (stretch) |
+| Box coefficient and bow with R3 open (printed) | | 219 ppm/C, 2.01 mV | | | printed |
 
-The trim step at tt gave no value in this run, because the kit's resistor model overflowed at a false operating
-point of the trim bench; at ss_cold and ff_hot the step is 706 and 770 uV at 27 C. The drawn core passes on its own
-(`signoff run signoff/core.toml` in the same CI run: DRC, LVS, extraction, the core_vrefc row and the planted layout
-fault, last line SIGNOFF PASS).
+The drawn core passes on its own (`signoff run signoff/core.toml` in the same CI run: DRC, LVS, extraction, the
+core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The run took 2012 s, over the 30 minutes
+that CI aims at, against 1495 s for the run before the DAC moved onto its own mirror. The searches' transients
+(mismatch and code_error) account for most of the growth, and its cause has not been found.
 
 ## Layout
 

@@ -174,10 +174,12 @@ extracted core, other blocks schematic, one run each):
 | trim_step, drift | 1.31% | 1.21% | 2.74% |
 | trim, reach | 9.23 mV | 9.04 mV | 9.66 mV |
 | tempco_offset_p8, box coefficient | 13.4 ppm/C | 5.0 ppm/C | 17.9 ppm/C |
-| tempco_offset_n8, box coefficient | 31.4 ppm/C | 19.7 ppm/C | see below |
+| tempco_offset_n8, box coefficient | 31.4 ppm/C | 19.7 ppm/C | 39.0 ppm/C |
 | tempco, box coefficient | 13.2 ppm/C | 9.0 ppm/C | 28.0 ppm/C |
 
-What is left at ff_hot is the pair's gm, 2.3% low at -40 C. The flat step also took away a slope that the old DAC
+The CI run of 2026-12-25 on 1f79410, after the shared node set took in R_filt's inner nodes, gave a drift of 1.31,
+1.33 and 2.14% and a box coefficient of 13.24, 8.97 and 21.64 ppm/C at tt, ss_cold and ff_hot. What is left at ff_hot
+is the pair's gm, 2.3% low at -40 C. The flat step also took away a slope that the old DAC
 had lent the core at the typical code. By a hand estimate, with code 15 chosen at tt, one step of a unit that fell
 17% from -40 to 85 C moved the trimmed offset by about 0.1 mV at the OTA input, which the core's gain of about 15
 made into a falling slope of roughly 12 uV/K at VREF, and the first-cut counts had put the zero slope where that slope cancelled the
