@@ -93,7 +93,8 @@ Rows of the project's own, from the design review:
 The drawn core passes on its own (`signoff run signoff/core.toml` in the same CI run: DRC, LVS, extraction, the
 core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The run took 2012 s, over the 30 minutes
 that CI aims at, against 1495 s for the run before the DAC moved onto its own mirror. The searches' transients
-(mismatch and code_error) account for most of the growth, and its cause has not been found.
+(mismatch and code_error) account for most of the growth, by the file times in the two runs' bench folders, and
+its cause has not been found.
 
 ## Layout
 
