@@ -4,7 +4,7 @@
 * PNP array, 5 x 7 units, common centroid (D dummy):
 *   D  D  D  D  D  D  D
 *   D  Q2 Q2 D  Q2 Q2 D
-*   D  D  Q1 QO Q3 D  D
+*   D  D  QO Q1 Q3 D  D
 *   D  Q2 Q2 D  Q2 Q2 D
 *   D  D  D  D  D  D  D
 * Every junction is the W3p40L3p40 unit. Q2 is eight instances, never m=, so that each

@@ -31,7 +31,7 @@ BOUNDARY = (235, 4)
 ARRAY = [
     "D  D  D  D  D  D  D",
     "D  Q2 Q2 D  Q2 Q2 D",
-    "D  D  Q1 QO Q3 D  D",
+    "D  D  QO Q1 Q3 D  D",
     "D  Q2 Q2 D  Q2 Q2 D",
     "D  D  D  D  D  D  D",
 ]
@@ -265,7 +265,7 @@ def draw(output):
             spans.setdefault((key, net), []).append(x)
 
     # External taps on the tracks: ports, the array and the vss joins
-    array_lines = {"a": gap_x(-4), "y": gap_x(4), "eout": gap_x(1), "e2": [gap_x(-5), gap_x(5)],
+    array_lines = {"a": gap_x(-1), "eout": gap_x(-4), "y": gap_x(4), "e2": [gap_x(-5), gap_x(5)],
                    "vss": [gap_x(-7), gap_x(7)]}
     for net in ("a", "eout"):
         spans[(("top", net), net)].append(array_lines[net])
