@@ -123,5 +123,5 @@ commit) gives 13.238 ppm/C, a bow of 1.034 mV and VREF of 1.160691 V, so the dra
 
 Our simulations hold no gradient across the die, so moving Q1 onto the centroid changes none of these figures
 through the junctions. The ff_hot figure differs from the 21.6 ppm/C of the array as first drawn because the
-temperature sweep at ff_hot accepted loosely converged points up to 0.9 mV low on the layout before, not
-because of the layout. The note on loosely converged points in the tempco sweep at ff_hot gives the details.
+temperature sweep at ff_hot accepted points up to 0.9 mV low that are not DC solutions on the layout before,
+not because of the layout. The note on low points in the tempco sweep at ff_hot gives the details.

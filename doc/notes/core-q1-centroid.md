@@ -61,4 +61,4 @@ The move changes nothing that our simulations can see through the junctions, and
 fractions of a femtofarad. At tt the sweep solved one point (-35 C) again 0.01 K away, which is the bench's
 normal handling of a false point, and the bow moved by 1 uV. At ff_hot the box coefficient rose from 21.6 to
 28.0 ppm/C, but that change comes from the bench, not from the layout: the sweep before had accepted points up to
-0.9 mV low. The note on loosely converged points in the tempco sweep at ff_hot gives the details.
+0.9 mV low. The note on low points in the tempco sweep at ff_hot gives the details.

@@ -1,4 +1,4 @@
-# Loosely converged points in the tempco sweep at ff_hot
+# Low points off the DC solution in the tempco sweep at ff_hot
 
 ## What failed
 
@@ -34,20 +34,28 @@ The low points are not operating points of the circuit. At 85 C the low point ha
 point (1.151723 against 1.151742 V), but the drop across the 28 units of R_filt falls steadily from 62.3 uV in the
 first unit to 3.9 uV in the last, while at the held point every unit drops 1.1 uV. A res_xhigh_po unit has no DC
 path to its body, so every unit of the chain must carry the same current, and the low point is about 3 pA out of
-balance at each tap. The sweep's op stops at reltol 1e-5, about 11.5 uV at 1.15 V, and a chain of 20 MOhm lets
-those small errors add up to almost a millivolt at vfilt and VREF. The start-up block's clamp nodes are elsewhere
-in the low point too (ct 0.288 against 0.380 V at 85 C). The gap between VREF and the middle of R_filt moves by
-only 0.2 to 0.6 mV, well inside the sweep's 2 mV check, so the bench takes such a point as sound.
+balance at each tap. The start-up block's clamp nodes are elsewhere in the low point too (ct 0.288 against 0.380 V
+at 85 C). The gap between VREF and the middle of R_filt moves by only 0.2 to 0.6 mV, well inside the sweep's 2 mV
+check, so the bench takes such a point as sound.
 
-tempco_offset_n8 at ff_hot (build/runs/tempco_offset_n8_ff_hot, commit 6d01b47, 38.972 ppm/C at code 28, as in
-CI) has the same kind of low point at 15, 25 and 55 to 85 C, up to 0.92 mV low at 85 C. Its box coefficient is not
-changed by that, because its maximum (1.15517 V at 45 and 50 C) and its minimum (-40 C) are sound, but its bow
-(3.636 mV) is. At tt and ss_cold the curves are smooth (build/runs/tempco_tt_before and build/runs/tempco_ss_cold).
+Such points follow the solver's fallbacks. The log of the whole sweep before shows one op where dynamic gmin, true
+gmin and source stepping all failed and the transient op of the start-up file took over, and every point from 30 C
+on is low, because each op of the sweep starts from the one before. At reltol 1e-7 in place of 1e-5 the same sweep
+is smooth, but that is not a cure: tempco_offset_n8's sweep at ff_hot (build/runs/tempco_offset_n8_ff_hot, commit
+6d01b47) run by hand at reltol 1e-7 still has low points at 15, 20, 25, 40 and 45 C, with the same drops along
+R_filt, and its log shows five starts of source stepping.
+
+In that bench's own run (38.972 ppm/C at code 28, as in CI) the low points are at 15, 25 and 55 to 85 C, up to
+0.92 mV low at 85 C. Its box coefficient is not changed by them, because its maximum (1.15517 V at 45 and 50 C) and its
+minimum (-40 C) are sound, but its bow (3.636 mV) is. At tt and ss_cold the curves are smooth
+(build/runs/tempco_tt_before and build/runs/tempco_ss_cold).
 
 ## Fix
 
-With reltol 1e-7 the whole sweep of the layout before is smooth from -40 to 85 C and ends on the held point
-(1.15212 V). By bandgap.py's own measures that curve gives a box coefficient of 28.02 ppm/C and a bow of
-0.838 mV at ff_hot, on either layout once 25 C is nudged. So 28.0 ppm/C is the figure at ff_hot, and it still
-meets the 40 ppm/C row. The sweep in calibration.py still runs at reltol 1e-5, so this fix is not made yet. It
-needs the other sweeps that share it (the offset and open-R3 tempco benches) rerun at every corner.
+None is made yet. A true point has the same drop across every unit of R_filt, so comparing the first unit's drop
+with the last unit's would flag a low point that the 2 mV gap check lets through, and the bench could then solve it
+again from the held point's nodes. Until then the box coefficient at ff_hot is best read from the smooth curve: at
+reltol 1e-7 the whole sweep of the layout before ends on the held point (1.15212 V at 85 C) and gives 28.02 ppm/C
+and a bow of 0.838 mV by bandgap.py's own measures, the same on either layout once 25 C is nudged. That still meets
+the 40 ppm/C row. The other sweeps of calibration.py (the offset and open-R3 tempco benches) can carry the same
+kind of point and need to be rerun at every corner once the check is in.
