@@ -11,8 +11,8 @@ vreset rstsrc 0 pwl(0 0 {1u+ramp_us*1u} 0 {1u+ramp_us*1u+10n} {vdd})
 rreset rstsrc rst_n 200
 ren vdd en 10k
 
-* 5 MHz calibration clock
-vclock clksrc 0 pulse(0 {vdd} 37n 2n 2n 98n 200n)
+* 5 MHz calibration clock from reset release, on the same edges as a clock that ran through the ramp
+vclock clksrc 0 pulse(0 {vdd} {1u+ramp_us*1u+37n} 2n 2n 98n 200n)
 rclock clksrc clk 200
 
 xip vdd 0 clk en rst_n vref ready trim0 trim1 trim2 trim3 trim4 asstrim

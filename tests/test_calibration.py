@@ -47,3 +47,11 @@ def test_sweep_gap_either_way():
     assert calibration._sound(1.15, 1.15 - 0.0001, 0.002)
     assert not calibration._sound(1.15, 1.15 - 0.0041, 0.002)
     assert not calibration._sound(1.15, 1.15 + 0.0001, 0.002)
+
+
+def test_analog_nodes_leave_out_what_follows_the_code():
+    nodes = (".nodeset v(t0)=1.8 v(trim3)=0 v(xlogic.nt4)=1.8 v(xanalog.t2_b)=0 v(xanalog.xdac.b0_1)=1.78 "
+             "v(vref)=1.154 v(xanalog.vrefc)=1.155 v(xanalog.xfilter.rf14)=1.154 v(vg)=0.521 v(xanalog.dacp)=0.525")
+    kept = calibration._analog_nodes(nodes).split()
+    assert kept == [".nodeset", "v(vref)=1.154", "v(xanalog.vrefc)=1.155", "v(xanalog.xfilter.rf14)=1.154",
+                    "v(vg)=0.521", "v(xanalog.dacp)=0.525"]
