@@ -28,7 +28,9 @@ xtrim2_load trim2 0 0 vdd vdd trim2_in sky130_fd_sc_hd__inv_1
 xtrim3_load trim3 0 0 vdd vdd trim3_in sky130_fd_sc_hd__inv_1
 xtrim4_load trim4 0 0 vdd vdd trim4_in sky130_fd_sc_hd__inv_1
 
-.tran 10n {61u+ramp_us*1u}
+* Without a largest step ngspice takes the 10 ns print step as one, which held the whole ramp to 10 ns steps.
+* The edges of the clock, the logic and the load are breakpoints that shorten the step where it matters.
+.tran 10n {61u+ramp_us*1u} 0 100n
 
 .control
 save v(vref) v(xip.xanalog.vrefc) v(ready) v(xip.pd) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
