@@ -104,6 +104,9 @@ Held = namedtuple("Held", "vref vrefc input_mv curve nudged nodes")
 
 # Every node of code 16's held point, by (offset_mv, open_r3), solved once a run
 _middle_nodes = {}
+# Every node of each code solved so far, {(offset_mv, open_r3): {code: node set}}
+_solved_nodes = {}
+OPTIONS = "\n".join(line for line in NODESET.split("\n") if line.lower().startswith(".option"))
 
 
 def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
@@ -114,7 +117,8 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
     makes the body negative, and accept that as converged, since vref is a node with no DC path beyond the
     filter. Every method of ngspice's tried (gmin, source stepping, tighter tolerances, a .dc continuation in
     temperature) lands on the same point at the same temperature, while 0.01 K away the true point is found.
-    So each code is first solved at the corner from the partial node set, each temperature of the sweep then
+    So each code is first solved from the analog nodes of the nearest code already solved, if any, then at
+    the corner from the partial node set, each temperature of the sweep then
     from every node of that first solution, and a point that is still false is solved again 0.01 K away, and
     last from every node of code 16's point.
     """
@@ -126,6 +130,13 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
                 "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f"]
         log = None
         starts = [(NODESET, nudge) for nudge in (0.0, *NUDGES)]
+        solved = _solved_nodes.setdefault((offset_mv, open_r3), {})
+        if solved:
+            # From the partial node set some codes end in the 6 ms transient fallback, which costs half a minute
+            # and stops about a millivolt short behind R_filt. Newton from the nearest code's point converges in
+            # a few steps.
+            nearest = min(solved, key=lambda other: (abs(other - code), other))
+            starts.insert(0, (OPTIONS + "\n" + _analog_nodes(solved[nearest]), 0.0))
         if code != MIDDLE:
             # Far from code 16 the partial node set can lead into a second state of the loop (the V-I loop railed,
             # VREF_core near 0.8 V at ss_cold) that a start-up run does not reach; every node of code 16's point
@@ -151,12 +162,24 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
             raise spice.SpiceError(f"the run with code {code} gave no sound operating point (a false point, a second "
                                    "state or an overflow) at the corner, 0.01 K either side, or from code 16's point")
         nodes = node_set(log)
+        solved[code] = nodes
         if code == MIDDLE:
             _middle_nodes[(offset_mv, open_r3)] = nodes
         gap = found["vref_v"] - found["middle"]
         curve, nudged = _sweep(code, body, nodes, gap) if sweep else (None, 0)
         results[code] = Held(found["vref_v"], found["vrefc_v"], found["input_mv"], curve, nudged, nodes)
     return results
+
+
+def _analog_nodes(node_set):
+    """The node set less the nodes that follow the code's bits (the logic, the trim lines and the DAC's switches).
+
+    Left at another code's levels they kept Newton from converging, and code 27 fell back to the transient
+    even from code 28's point (tt, -7.8 mV forced).
+    """
+    kept = [word for word in node_set.split()[1:]
+            if not re.match(r"v\((t\d|trim\d|xlogic\.|xanalog\.t\d|xanalog\.xdac\.)", word)]
+    return ".nodeset " + " ".join(kept)
 
 
 def _middle_start(offset_mv, open_r3):
