@@ -15,6 +15,7 @@ ccmp cmp 0 5f
 
 * 5 us unloaded, then 30 load cycles; the last 5 are measured. The load's edges are breakpoints, so steps up
 * to 10 ns between them leave the figures within a microvolt or two of 2 ns steps, in less than half the time.
+.option klu
 .tran 2n 35u 0 10n
 
 .control

@@ -30,6 +30,9 @@ xtrim4_load trim4 0 0 vdd vdd trim4_in sky130_fd_sc_hd__inv_1
 
 * Without a largest step ngspice takes the 10 ns print step as one, which held the whole ramp to 10 ns steps.
 * The edges of the clock, the logic and the load are breakpoints that shorten the step where it matters.
+* KLU solves this circuit's matrix about a third faster than the default Sparse 1.3 (not used for .noise,
+* which it breaks).
+.option klu
 .tran 10n {61u+ramp_us*1u} 0 100n
 
 .control
