@@ -209,52 +209,49 @@ def node_set(log):
 
 
 def _sweep(code, body, node_set, gap):
-    """([(temperature, VREF)] from -40 to 85 C, points nudged), one operating point each from the full node set.
-    gap is VREF less the middle of R_filt at the held point."""
-    points = _solve(code, body, node_set, {celsius: celsius for celsius in CELSIUS})
-    if points is None:
-        # one point overflowed and stopped the whole run, so each is solved on its own
-        points = {}
-        for celsius in CELSIUS:
-            points.update(_solve(code, body, node_set, {celsius: celsius}) or {celsius: (float("nan"), float("nan"))})
+    """([(temperature, VREF)] from -40 to 85 C, points nudged). gap is VREF less the middle of R_filt at the held
+    point.
+
+    Each temperature is solved in a run of its own from every node of the nearest temperature already solved,
+    walking out from the corner's. From the held point's nodes alone, points 40 to 65 K away failed every
+    method and took the 6 ms transient fallback, about 40 s each and 1.2 mV low behind R_filt, which the gap
+    check lets through.
+    """
+    corner = float(os.environ["SIGNOFF_TEMP"])
+    starts = {corner: node_set}
+    points = {}
     nudged = 0
-    for nudge in NUDGES:
-        wrong = [celsius for celsius, (vref, middle) in points.items() if not _sound(vref, middle, gap)]
-        if not wrong:
-            break
-        nudged += len(wrong)
-        for celsius in wrong:
-            points.update(_solve(code, body, node_set, {celsius: celsius + nudge}) or {})
-    wrong = [(celsius, vref) for celsius, (vref, middle) in points.items() if not _sound(vref, middle, gap)]
-    if wrong:
-        raise spice.SpiceError(f"the sweep with code {code} left the reference's range at {wrong[0][0]:g} C "
-                               f"({wrong[0][1]:.4g} V) and 0.01 K either side, a false or off operating point")
-    return [(celsius, points[celsius][0]) for celsius in CELSIUS], nudged
+    for celsius in sorted(CELSIUS, key=lambda value: (abs(value - corner), value)):
+        nearest = min(starts, key=lambda value: (abs(value - celsius), value))
+        for nudge in (0.0, *NUDGES):
+            found = _solve(code, body, starts[nearest], celsius + nudge)
+            if found is not None and _sound(found[0], found[1], gap):
+                break
+            nudged += 1
+        else:
+            vref = float("nan") if found is None else found[0]
+            raise spice.SpiceError(f"the sweep with code {code} left the reference's range at {celsius:g} C "
+                                   f"({vref:.4g} V) and 0.01 K either side, a false or off operating point")
+        points[celsius] = found[0]
+        starts[celsius] = found[2]
+    return [(celsius, points[celsius]) for celsius in CELSIUS], nudged
 
 
-def _solve(code, body, node_set, temperatures):
-    """{temperature: (VREF, middle of R_filt)}, each solved at its own, possibly nudged, temperature; None if the
-    run overflowed."""
-    names = list(temperatures)
-    settings = [temperatures[name] for name in names]
-    # The loop's vectors are made before any analysis, so that they stay visible from every plot. temps has
-    # one spare element, because a vector of one is a scalar that cannot be indexed.
+def _solve(code, body, start, celsius):
+    """(VREF, middle of R_filt, node set) at one temperature, or None if the run overflowed."""
     # At the default reltol of 1e-3 Newton stops within about a millivolt of VREF, and single points of the sweep
     # landed 0.1 to 0.4 mV off the curve, as large as the bow being measured.
     deck = "\n".join([
-        f"* VREF with code {code} held, over temperature", *body, node_set, ".control", "option reltol=1e-5",
-        f"let temps = vector({len(settings) + 1})", *(f"let temps[{index}] = {value:g}" for index, value in enumerate(settings)),
-        "let celsius = 0", "let now = 0", "let middle = 0", "let k = 0",
-        f"while k < {len(names)}", "let celsius = temps[k]", "option temp = $&celsius", "op",
-        "let now = v(vref)", f"let middle = {FILTER_MIDDLE}", "echo sweep_point $&k $&now $&middle",
-        "let k = k + 1", "end", ".endc", ".end"])
-    log = run_or_overflow(deck, f"sweep{code}")
+        f"* VREF with code {code} held, at {celsius:g} C", *body, start, ".control", "option reltol=1e-5",
+        f"option temp = {celsius:g}", "op", "let vref_v = v(vref)", f"let middle = {FILTER_MIDDLE}",
+        "echo sweep_point $&vref_v $&middle", "print all", ".endc", ".end"])
+    log = run_or_overflow(deck, f"sweep{code}_{celsius:g}")
     if log is None:
         return None
-    rows = re.findall(r"(?m)^sweep_point (\S+) (\S+) (\S+)\s*$", log)
-    if [int(float(index)) for index, _, _ in rows] != list(range(len(names))):
-        raise spice.SpiceError(f"the sweep with code {code} gave {len(rows)} points, not the {len(names)} asked for")
-    return {names[int(float(index))]: (float(vref), float(middle)) for index, vref, middle in rows}
+    rows = re.findall(r"(?m)^sweep_point (\S+) (\S+)\s*$", log)
+    if len(rows) != 1:
+        raise spice.SpiceError(f"the sweep with code {code} printed no point at {celsius:g} C")
+    return float(rows[0][0]), float(rows[0][1]), node_set(log)
 
 
 def run_or_overflow(deck, name):
