@@ -161,6 +161,13 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
         else:
             raise spice.SpiceError(f"the run with code {code} gave no sound operating point (a false point, a second "
                                    "state or an overflow) at the corner, 0.01 K either side, or from code 16's point")
+        if "Transient op started" in log:
+            # The 6 ms fallback stops about a millivolt short behind R_filt, and Newton from its nodes finishes it
+            again = run_or_overflow(deck.replace(start, OPTIONS + "\n" + node_set(log)), f"held{code}_again")
+            redone = {} if again is None else decks.values(again)
+            if (all(name in redone for name in ("vref_v", "vrefc_v", "middle", "input_mv"))
+                    and _sound(redone["vref_v"], redone["middle"])):
+                log, found = again, redone
         nodes = node_set(log)
         solved[code] = nodes
         if code == MIDDLE:
