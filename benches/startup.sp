@@ -28,12 +28,12 @@ xtrim2_load trim2 0 0 vdd vdd trim2_in sky130_fd_sc_hd__inv_1
 xtrim3_load trim3 0 0 vdd vdd trim3_in sky130_fd_sc_hd__inv_1
 xtrim4_load trim4 0 0 vdd vdd trim4_in sky130_fd_sc_hd__inv_1
 
-* Without a largest step ngspice takes the 10 ns print step as one, which held the whole ramp to 10 ns steps.
-* The edges of the clock, the logic and the load are breakpoints that shorten the step where it matters.
 * KLU solves this circuit's matrix about a third faster than the default Sparse 1.3 (not used for .noise,
 * which it breaks).
 .option klu
-.tran 10n {61u+ramp_us*1u} 0 100n
+* The 10 ns step also limits the held-down ramp, but longer steps (30 ns and more) moved the search's last
+* decision at +8 mV forced, from code 2 to code 3, where 5 and 10 ns agree on code 2.
+.tran 10n {61u+ramp_us*1u}
 
 .control
 save v(vref) v(xip.xanalog.vrefc) v(ready) v(xip.pd) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)

@@ -65,7 +65,7 @@ def search(offset_mv=0.0, open_r3=False):
         f"vreset rstsrc 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 10e-9:g} {{vdd}})", "rreset rstsrc rst_n 200",
         "ren vdd en 10k",
         f"vclock clksrc 0 pulse(0 {{vdd}} {RELEASE + 37e-9:g} 2n 2n 98n 200n)", "rclock clksrc clk 200",
-        ".option klu", f".tran 10n {STOP:g} 0 100n",
+        ".option klu", f".tran 10n {STOP:g}",
         ".control", "save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(ready) v(vref) v(vg) v(cal)", "run",
         *(f"meas tran level{bit} find v(trim{bit}) at={STOP - 20e-9:g}" for bit in range(5)),
         f"meas tran ready_level find v(ready) at={STOP - 20e-9:g}",
