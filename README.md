@@ -163,7 +163,9 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
   body's 4kT/R itself, and in silicon the resistors' coefficient moves the core's and Q3's exponents alike.
 - At ss_cold the operating point of the whole analog part can fail every ngspice method from the shared node set,
   and a 6 ms transient takes its place (the `[spice]` setting in signoff/benches.toml). It stops a millivolt or two
-  from the true point, so benches check VREF and the filter node and give no figure from a false point.
+  from the true point, so benches check VREF and the filter node and give no figure from a false point. The
+  held-code runs start each further code and each temperature from a solved neighbour's nodes, and finish a point
+  that took the transient with Newton from its own nodes (doc/notes/tempco-sweep-fallback.md).
 - res_xhigh_po lands on false operating points inside R_filt now and then; the held-code runs solve such a point
   again 0.01 K away (doc/notes/filter-false-point.md). The trim bench has no such retry and solves without source
   stepping, which overflowed inside res_xhigh_po at tt.

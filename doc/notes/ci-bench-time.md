@@ -1,0 +1,227 @@
+# Bench time of the sign-off
+
+CI runs `signoff run signoff/core.toml` and `signoff run signoff/asstrim.toml`. In the CI run of e7cd87a the
+benches' own run times added up to about 12,900 s (1,787 s of wall time on 8 cores). A landing must finish in
+2 hours, possibly on a machine of 2 cores, and the Verilog-A model, the logic's flow and three planted faults
+are still to come. We aim at a sum of at most 8,000 s, and near 6,000 s.
+
+## Measuring
+
+`python3 scripts/bench_times.py build/runs/NAME` reads a sign-off output folder. Every bench run has a folder
+`spec/BENCH/POINT`. A command bench's time runs from its command.log.cmd, written as the command starts, to its
+command.log, closed at its end. Each ngspice run inside it runs from its deck NAME.sp, written just before the
+run, to its log NAME.log. A deck bench is its one ngspice run. The script prints each bench, point and run,
+and the total, and fails on a missing folder, a deck without its log or a log older than its deck. A deck
+that a bench runs twice under one name shows only its last run, so a bench can take longer than its runs
+add up to (the rest is Python, or a run overwritten).
+
+report.json of `signoff run` holds a "seconds" for each check, which is the wall time of the whole spec
+check, not of a bench. `signoff sim` writes no report.json. The script prints the checks' seconds where the
+report is there.
+
+Every time below is a wall time on the shared 8-core machine, while 4 to 8 other ngspice runs were going, so
+a bench's time moves by 10 to 30% from one run to the next. For the transients the number of time points
+is given as well, which does not depend on the load.
+
+## Before
+
+The review's CI run of e7cd87a gave, per bench over all corners and samples:
+
+| Bench | Runs | Time, s |
+|---|---|---|
+| mismatch | 30 samples at tt | 3,150 |
+| startup | 3 corners, 10 and 100 us ramps | 1,910 |
+| code_error | 3 corners, 5 offsets | 1,850 |
+| startup_offset_p8 and _n8 | 3 corners each | 1,840 |
+| comparator | 3 corners and 30 samples | 1,290 |
+| sc_load | 3 corners | 760 |
+| tempco_offset_n8 | 3 corners | 620 |
+| every other bench | | about 1,480 |
+| all | | about 12,900 |
+
+Our own runs of e7cd87a at tt (`signoff sim signoff/asstrim.toml BENCH --corner tt -j N --out build/runs/base_*`,
+extracted core; --samples 0 for the comparator, since `signoff sim` takes no single sample):
+
+| Bench, point | Time, s | Where it went |
+|---|---|---|
+| startup, 10 us ramp | 241 | transient 232 (20,404 points), held points 3 and 5 |
+| startup, 100 us ramp | 380 | transient 369 (37,645 points), held points 4 and 6 |
+| startup_offset_p8 | 251 | transient 238, held points 5 and 8 |
+| code_error, -7.8 mV | 165 | search 86, codes 28, 29, 27: 5, 34, 39 |
+| code_error, +7.8 mV | 95 | search 84, codes 3, 4, 5: 3, 3, 4 |
+| mismatch, sample 1 | 188 | search 83, codes 17, 18, 19, 16: 6, 46, 46, 7 |
+| mismatch, sample 2 | 149 | search 84, codes 17, 18, 19, 16: 7, 7, 43, 8 |
+| comparator | 47 | start point 10 (gmin stepping), bisection 36 |
+| sc_load | 273 | one transient of 35 us at 2 ns steps |
+| tempco_offset_n8 | 263 | search 90, code 28: 43, sweep 130 |
+| tempco | 93 | search 74, code 15: 3, sweep 16 |
+| startup at ss_cold, 10 us ramp | 277 | transient 222, codes 15 and 16: 4 and 50 |
+| code_error at ss_cold, -7.8 mV | 163 | search 80, codes 28, 29, 27: 8, 35, 40 |
+
+Every held point of 34 s or more had taken the 6 ms transient fallback. The 100 us ramp cost 90 us of 10 ns
+steps with the IP held down, and the clock ran through it.
+
+## Changes
+
+Each change was measured on its own at tt, against the run before it, and for anything that bears on
+convergence at ss_cold as well. Figures are from the extracted core. The runs of the sections on held codes
+and KLU were made while the search and start-up decks still had the 100 ns largest step.
+
+### Clock from reset release (78464b0)
+
+The clock of benches/startup.sp and of the search deck starts at reset release, on exactly the edges that it
+had before (the release falls on a whole number of clock periods from time zero). The logic sees the same
+edges from reset release on.
+
+| startup at tt | before | after |
+|---|---|---|
+| 10 us ramp: time, points | 241 s, 20,404 | 247 s, 19,323 |
+| 100 us ramp: time, points | 380 s, 37,645 | 366 s, 28,422 |
+| vrefc_peak_mv (10, 100) | 23.629, 23.733 | 23.631, 23.729 |
+| vrefc_error_mv (10, 100) | -1.4649, -1.4807 | -1.4669, -1.4806 |
+| code, settle_us, vref_v, idd_ua | 15, 36.041, 1.1606, 68.858 | the same |
+
+The search deck at -7.8 mV went from 8,393 to 8,193 points (86 s to 83 s), code 28 and droop -0.8890 mV
+either way.
+
+### A largest step of 100 ns, tried and taken back (7e29d41, 21d9df2)
+
+Without a largest step ngspice takes the print step, 10 ns, as one. The clock's, the logic's and the load's
+edges are breakpoints, after which ngspice cuts the step to a tenth of the one before, so between edges the
+step only grows back to 10 ns or so anyway. A largest step of 100 ns cut the 100 us start-up from 28,422 to
+15,814 points and the search from 8,193 to 5,968, with the figures above within 0.03 mV and the same codes.
+startup_offset_p8 at tt then chose code 3 instead of 2 (the held points leave +0.74 mV at code 2 and +0.20 mV
+at code 3). On that deck a largest step of 5 or 10 ns gives code 2, and 30 or 100 ns give code 3, with KLU or
+without, so the last trial's decision needs the 10 ns step, and both transients keep it.
+
+### Held codes from the nearest code solved (a0b0a80)
+
+Each held code now starts from the analog nodes of the nearest code already solved, with the partial node set
+of benches/operating_point.sp as before when that fails. The nodes of the logic, the trim lines and the DAC's
+switches are left out, because they follow the code: with them, code 27 fell back to the transient even from
+code 28's point. A point from a neighbour's nodes takes 1.3 to 1.9 s.
+
+| Bench at tt | before | after |
+|---|---|---|
+| code_error -7.8 and +7.8 mV | 260 s | 160 s |
+| code, ideal code, droop | 28, 28, -0.889 and 3, 4, -0.8638 | the same |
+| mismatch, 2 samples | 337 s | 172 s |
+| code, ideal code, vref_cal_mv, vref_raw_mv | 17, 18, 1165.22, 1173.56 and 17, 18, 1163.52, 1172.67 | the same |
+| code_error at ss_cold, -7.8 mV | 163 s | 68 s |
+
+The first code of a run has no neighbour and can still fall back: code 28 of tempco_offset_n8 at tt, and code
+16 at ss_cold. Solving code 16 first in every run was tried, and at ss_cold it is code 16 that falls back, so
+it cost 39 s where the search's own code converged in 8 s.
+
+A point that took the fallback stops about a millivolt short behind R_filt. At code 29 of code_error at
+-7.8 mV it read VREF 1.14289 V, and 1.14403 V once solved from code 28's nodes. Such a point is now solved once
+more from its own nodes (e94be29), about 1 s, which ends on the true point (tempco_offset_n8 at tt: vref_v
+1.1567 before, 1.1578 after).
+
+### Switched-capacitor load bench at 10 ns (a067813)
+
+benches/sc_load_error.sp ran 35 us at a largest step of 2 ns. With 10 ns between the load's edges:
+
+| sc_load at tt | 2 ns | 10 ns | 20 ns |
+|---|---|---|---|
+| time | 273 s | 112 to 125 s | 112 s |
+| error_mv | 0.694 | 0.694 | 0.696 |
+| kick_mv | 0.143 | 0.144 | 0.148 |
+| dip_mv | 2.921 | 2.919 | 2.918 |
+
+### KLU (3817f8c)
+
+The start-up, search and switched-capacitor decks solve with KLU (`.option klu`) in place of Sparse 1.3. The
+noise bench keeps Sparse, since KLU breaks .noise. Operating points and the comparator's trials gained nothing
+measurable (34.5 s against 36.3 s) and were left alone.
+
+| Run | Sparse | KLU |
+|---|---|---|
+| search at -7.8 mV, by hand | 68.8 s | 57.3 s |
+| startup at ss_cold, 10 us ramp | 245 s | 147 s |
+| code_error at tt, both offsets | 160 s | 119 s |
+| mismatch at tt, 2 samples | 172 s | 131 s |
+| sc_load at tt | 125 s | 103 s |
+
+The codes, droops and mismatch figures stay the same, sc_load's error_mv moves by 1 uV.
+
+### Temperature sweep point by point (b5829f4)
+
+Each temperature of the tempco sweep is now its own run from the nearest temperature solved. The old sweep
+let points that took the transient fallback into the box coefficient (the design note on sweep points off the
+curve has the figures). tempco_offset_n8 at tt went from 263 s to 108 s. The plain tempco bench, which had no
+fallback, takes 15 to 20 s longer (93 s before, 98 s after at tt).
+
+## After
+
+The runs of the last commit at tt and ss_cold, against e7cd87a:
+
+The runs of 21d9df2 (`--out build/runs/final2_*`; sc_load and tempco at ss_cold and ff_hot from e94be29,
+which differs only in the search's largest step) at tt unless the row says otherwise, against e7cd87a. The
+comparator was not changed and not run again.
+
+| Bench, point | e7cd87a | now | Figures |
+|---|---|---|---|
+| startup, 10 us ramp | 241 s, 20,404 points | 229 s, 19,331 points | vrefc_peak_mv 23.629 to 23.631, vrefc_error_mv -1.4649 to -1.4671 |
+| startup, 100 us ramp | 380 s, 37,645 points | 300 s, 28,453 points | 23.733 to 23.729, -1.4807 to -1.4807 |
+| startup_offset_p8 | 251 s | 221 s | code 2, vrefc_peak_mv 60.897 to 60.897, vrefc_error_mv -5.6388 to -5.6402 |
+| code_error, -7.8 and +7.8 mV | 260 s | 154 s | codes, ideal codes and droops the same |
+| mismatch, 2 samples | 337 s | 144 s | codes, ideal codes, vref_cal_mv and vref_raw_mv the same |
+| sc_load | 273 s | 113 s | error_mv 0.694 to 0.695, kick_mv 0.143 to 0.144 |
+| tempco_offset_n8 | 263 s | 161 s (108 s on a lighter load) | box_ppm 31.395 to 23.371, from the sweep |
+| tempco | 93 s | 98 s | the same |
+| startup at ss_cold, 10 us ramp | 277 s | 185 s | vrefc_peak_mv -19.799 to -19.834, vrefc_error_mv -35.313 to -35.382 |
+| code_error at ss_cold, -7.8 mV | 163 s | 87 s (68 s on a lighter load) | code 28, ideal 28, droop -0.8655 the same |
+| sc_load at ss_cold | 281 s | 165 s | error_mv 0.832 the same, kick_mv 0.174 to 0.175 |
+| tempco at ss_cold | 79 s | 93 s | the same |
+| tempco at ff_hot | 201 s | 86 s | box_ppm 21.635 to 28.024, from the sweep |
+
+In every start-up run the code, settle_us (36.041), vref_v, vref_final_v and idd_ua stay the same. At ss_cold
+VREF_core is still 35 mV low and rising at about 10 mV/us where the search begins, so its figure there follows
+the step control: e7cd87a itself gives -19.874 and -35.492 mV with a 5 ns largest step in place of 10 ns. Part
+of the move (0.023 mV) is code 16's point, which took the fallback on e7cd87a and converges now.
+
+## Estimate for the whole sign-off
+
+We scale each bench's total in the review's CI run by the ratio of our runs after and before (mismatch 0.43
+to 0.65, since the CI run had fewer fallbacks per sample than ours, start-up 0.8, code_error 0.56, sc_load
+0.4, tempco_offset_n8 0.5, the other tempco benches 0.9, the comparator 1):
+
+| Bench | e7cd87a, s | estimate, s |
+|---|---|---|
+| mismatch | 3,150 | 1,350 to 2,050 |
+| startup | 1,910 | 1,530 |
+| startup_offset_p8 and _n8 | 1,840 | 1,470 |
+| code_error | 1,850 | 1,040 |
+| comparator | 1,290 | 1,290 |
+| sc_load | 760 | 300 |
+| tempco_offset_n8 | 620 | 310 |
+| every other bench | 1,480 | 1,330 |
+| all | 12,900 | 8,600 to 9,300 |
+
+So the sum comes down by about a third and is still above the 8,000 s aimed at. At the ratio of the review's
+run (12,900 s of benches in 1,787 s of wall time on 8 cores) CI would take 20 to 22 minutes. The longest single run is the 100 us start-up, about 5 minutes. The lead's
+measured table of the next CI run replaces this estimate.
+
+## Not done
+
+- The start-up runs with +8 and -8 mV forced repeat the search that code_error makes at +7.8 and -7.8 mV,
+  on the start-up deck (10 us ramp and the switched-capacitor load) in place of the search deck. One run
+  could give both figures. startup.py already holds the chosen code and its held point, and with
+  calibration.ideal_code from that code (two or three more held points of about 1.5 s each) it can print
+  code, ideal_code and code_error as well as settle_us. If the code_error row took its two end offsets from
+  the start-up benches, at +8 and -8 mV, the two code_error runs at the ends go at every corner, about 6 runs
+  of 60 to 85 s, 400 to 500 s in all. The other way round (code_error at +-7.8 mV on the start-up deck, and the
+  start-up rows at +-7.8 mV) saves about the same, because each code_error run then costs a start-up.
+  Either way it changes rows of signoff/asstrim.toml, so it is left to a decision there.
+- A clock that stops after 200 cycles (40 us, the start-up row's limit; ready comes at cycle 180) gave the same
+  figures at tt for startup and startup_offset_p8 and cut the 10 us start-up from 19,331 to 17,551 points, 9%.
+  It was not kept: a start-up that needed more than 200 cycles would then print no settle_us instead of its
+  value, and the gain is small.
+- The held-down 100 us ramp still takes 10 ns steps (about 9,000 of its 28,000 points). ngspice has one largest
+  step for the whole transient, and the search needs 10 ns.
+- The comparator (1,290 s) was not changed. Its start point takes gmin stepping (10 s), and each of its 9 trials
+  is an operating point and 900 ns of transient (about 4 s). KLU and `alter` in place of `alterparam` and
+  `reset` saved nothing measurable.
+- The first held code of a run can still take the 6 ms fallback (about 40 s): code 28 of tempco_offset_n8 at
+  tt and code 16 of the start-up at ss_cold, seen here.
