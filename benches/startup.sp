@@ -28,8 +28,8 @@ xtrim2_load trim2 0 0 vdd vdd trim2_in sky130_fd_sc_hd__inv_1
 xtrim3_load trim3 0 0 vdd vdd trim3_in sky130_fd_sc_hd__inv_1
 xtrim4_load trim4 0 0 vdd vdd trim4_in sky130_fd_sc_hd__inv_1
 
-* KLU solves this circuit's matrix about a third faster than the default Sparse 1.3 (not used for .noise,
-* which it breaks).
+* KLU runs this transient a fifth to a third faster than the default Sparse 1.3. The noise bench keeps Sparse,
+* because KLU breaks .noise.
 .option klu
 * The 10 ns step also limits the held-down ramp, but longer steps (30 ns and more) moved the search's last
 * decision at +8 mV forced, from code 2 to code 3, where 5 and 10 ns agree on code 2.

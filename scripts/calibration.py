@@ -118,9 +118,9 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
     filter. Every method of ngspice's tried (gmin, source stepping, tighter tolerances, a .dc continuation in
     temperature) lands on the same point at the same temperature, while 0.01 K away the true point is found.
     So each code is first solved from the analog nodes of the nearest code already solved, if any, then at
-    the corner from the partial node set, each temperature of the sweep then
-    from every node of that first solution, and a point that is still false is solved again 0.01 K away, and
-    last from every node of code 16's point.
+    the corner from the partial node set, each temperature of the sweep then from every node of the nearest
+    temperature solved, and a point that is still false is solved again 0.01 K away, and last from every node
+    of code 16's point.
     """
     corner = float(os.environ["SIGNOFF_TEMP"])
     results = {}
