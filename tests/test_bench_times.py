@@ -81,3 +81,17 @@ def test_command_that_did_not_finish_fails(tmp_path):
     (root / "spec" / "mismatch" / "tt_s2" / "command.log").unlink()
     with pytest.raises(bench_times.TimesError, match="did not finish"):
         bench_times.times(root)
+
+
+def test_check_seconds_from_the_report(tmp_path):
+    root = output_folder(tmp_path)
+    (root / "report.json").write_text('{"checks": {"spec": {"status": "open", "seconds": 1787.4}, "lvs": {"status": "pass"}}}')
+    assert bench_times.check_seconds(root) == {"spec": 1787.4}
+
+
+def test_garbled_report_fails(tmp_path, capsys):
+    root = output_folder(tmp_path)
+    (root / "report.json").write_text('{"checks": ')
+    sys.argv = ["bench_times.py", str(root)]
+    assert bench_times.main() == 1
+    assert "bench_times:" in capsys.readouterr().err
