@@ -56,6 +56,7 @@ extracted core; --samples 0 for the comparator, since `signoff sim` takes no sin
 | tempco_offset_n8 | 263 | search 90, code 28: 43, sweep 130 |
 | tempco | 93 | search 74, code 15: 3, sweep 16 |
 | startup at ss_cold, 10 us ramp | 277 | transient 222, codes 15 and 16: 4 and 50 |
+| startup at ss_cold, 100 us ramp | 381 s | 227 s | vrefc_peak_mv -19.802 to -19.838, vrefc_error_mv -35.391 to -35.453 |
 | code_error at ss_cold, -7.8 mV | 163 | search 80, codes 28, 29, 27: 8, 35, 40 |
 
 Every held point of 34 s or more had taken the 6 ms transient fallback. The 100 us ramp cost 90 us of 10 ns
@@ -174,6 +175,7 @@ comparator was not changed and not run again.
 | code_error at ss_cold, -7.8 mV | 163 s | 87 s (68 s on a lighter load) | code 28, ideal 28, droop -0.8655 the same |
 | sc_load at ss_cold | 281 s | 165 s | error_mv 0.832 the same, kick_mv 0.174 to 0.175 |
 | tempco at ss_cold | 79 s | 93 s | the same |
+| sc_load at ff_hot | 224 s | 107 s | error_mv 0.549 the same, kick_mv 0.055 to 0.056 |
 | tempco at ff_hot | 201 s | 86 s | box_ppm 21.635 to 28.024, from the sweep |
 
 In every start-up run the code, settle_us (36.041), vref_v, vref_final_v and idd_ua stay the same. At ss_cold
