@@ -11,8 +11,8 @@ vreset rstsrc 0 pwl(0 0 {1u+ramp_us*1u} 0 {1u+ramp_us*1u+10n} {vdd})
 rreset rstsrc rst_n 200
 ren vdd en 10k
 
-* 5 MHz calibration clock
-vclock clksrc 0 pulse(0 {vdd} 37n 2n 2n 98n 200n)
+* 5 MHz calibration clock from reset release, on the same edges as a clock that ran through the ramp
+vclock clksrc 0 pulse(0 {vdd} {1u+ramp_us*1u+37n} 2n 2n 98n 200n)
 rclock clksrc clk 200
 
 xip vdd 0 clk en rst_n vref ready trim0 trim1 trim2 trim3 trim4 asstrim
@@ -28,6 +28,11 @@ xtrim2_load trim2 0 0 vdd vdd trim2_in sky130_fd_sc_hd__inv_1
 xtrim3_load trim3 0 0 vdd vdd trim3_in sky130_fd_sc_hd__inv_1
 xtrim4_load trim4 0 0 vdd vdd trim4_in sky130_fd_sc_hd__inv_1
 
+* KLU runs this transient a fifth to a third faster than the default Sparse 1.3. The noise bench keeps Sparse,
+* because KLU breaks .noise.
+.option klu
+* The 10 ns step also limits the held-down ramp, but longer steps (30 ns and more) moved the search's last
+* decision at +8 mV forced, from code 2 to code 3, where 5 and 10 ns agree on code 2.
 .tran 10n {61u+ramp_us*1u}
 
 .control

@@ -64,8 +64,8 @@ def search(offset_mv=0.0, open_r3=False):
         "vsupply vdd 0 pwl(0 0 1u {vdd})",
         f"vreset rstsrc 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 10e-9:g} {{vdd}})", "rreset rstsrc rst_n 200",
         "ren vdd en 10k",
-        "vclock clksrc 0 pulse(0 {vdd} 37n 2n 2n 98n 200n)", "rclock clksrc clk 200",
-        f".tran 10n {STOP:g}",
+        f"vclock clksrc 0 pulse(0 {{vdd}} {RELEASE + 37e-9:g} 2n 2n 98n 200n)", "rclock clksrc clk 200",
+        ".option klu", f".tran 10n {STOP:g}",
         ".control", "save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(ready) v(vref) v(vg) v(cal)", "run",
         *(f"meas tran level{bit} find v(trim{bit}) at={STOP - 20e-9:g}" for bit in range(5)),
         f"meas tran ready_level find v(ready) at={STOP - 20e-9:g}",
@@ -104,6 +104,9 @@ Held = namedtuple("Held", "vref vrefc input_mv curve nudged nodes")
 
 # Every node of code 16's held point, by (offset_mv, open_r3), solved once a run
 _middle_nodes = {}
+# Every node of each code solved so far, {(offset_mv, open_r3): {code: node set}}
+_solved_nodes = {}
+OPTIONS = "\n".join(line for line in NODESET.split("\n") if line.lower().startswith(".option"))
 
 
 def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
@@ -114,9 +117,10 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
     makes the body negative, and accept that as converged, since vref is a node with no DC path beyond the
     filter. Every method of ngspice's tried (gmin, source stepping, tighter tolerances, a .dc continuation in
     temperature) lands on the same point at the same temperature, while 0.01 K away the true point is found.
-    So each code is first solved at the corner from the partial node set, each temperature of the sweep then
-    from every node of that first solution, and a point that is still false is solved again 0.01 K away, and
-    last from every node of code 16's point.
+    So each code is first solved from the analog nodes of the nearest code already solved, if any, then at
+    the corner from the partial node set, each temperature of the sweep then from every node of the nearest
+    temperature solved, and a point that is still false is solved again 0.01 K away, and last from every node
+    of code 16's point.
     """
     corner = float(os.environ["SIGNOFF_TEMP"])
     results = {}
@@ -126,6 +130,13 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
                 "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f"]
         log = None
         starts = [(NODESET, nudge) for nudge in (0.0, *NUDGES)]
+        solved = _solved_nodes.setdefault((offset_mv, open_r3), {})
+        if solved:
+            # From the partial node set some codes end in the 6 ms transient fallback, which costs half a minute
+            # and stops about a millivolt short behind R_filt. Newton from the nearest code's point converges in
+            # a few steps.
+            nearest = min(solved, key=lambda other: (abs(other - code), other))
+            starts.insert(0, (OPTIONS + "\n" + _analog_nodes(solved[nearest]), 0.0))
         if code != MIDDLE:
             # Far from code 16 the partial node set can lead into a second state of the loop (the V-I loop railed,
             # VREF_core near 0.8 V at ss_cold) that a start-up run does not reach; every node of code 16's point
@@ -150,13 +161,32 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
         else:
             raise spice.SpiceError(f"the run with code {code} gave no sound operating point (a false point, a second "
                                    "state or an overflow) at the corner, 0.01 K either side, or from code 16's point")
+        if "Transient op started" in log:
+            # The 6 ms fallback stops about a millivolt short behind R_filt, and Newton from its nodes finishes it
+            again = run_or_overflow(deck.replace(start, OPTIONS + "\n" + node_set(log)), f"held{code}_again")
+            redone = {} if again is None else decks.values(again)
+            if (all(name in redone for name in ("vref_v", "vrefc_v", "middle", "input_mv"))
+                    and _sound(redone["vref_v"], redone["middle"])):
+                log, found = again, redone
         nodes = node_set(log)
+        solved[code] = nodes
         if code == MIDDLE:
             _middle_nodes[(offset_mv, open_r3)] = nodes
         gap = found["vref_v"] - found["middle"]
         curve, nudged = _sweep(code, body, nodes, gap) if sweep else (None, 0)
         results[code] = Held(found["vref_v"], found["vrefc_v"], found["input_mv"], curve, nudged, nodes)
     return results
+
+
+def _analog_nodes(node_set):
+    """The node set less the nodes that follow the code's bits (the logic, the trim lines and the DAC's switches).
+
+    Left at another code's levels they kept Newton from converging, and code 27 fell back to the transient
+    even from code 28's point (tt, -7.8 mV forced).
+    """
+    kept = [word for word in node_set.split()[1:]
+            if not re.match(r"v\((t\d|trim\d|xlogic\.|xanalog\.t\d|xanalog\.xdac\.)", word)]
+    return ".nodeset " + " ".join(kept)
 
 
 def _middle_start(offset_mv, open_r3):
@@ -186,52 +216,49 @@ def node_set(log):
 
 
 def _sweep(code, body, node_set, gap):
-    """([(temperature, VREF)] from -40 to 85 C, points nudged), one operating point each from the full node set.
-    gap is VREF less the middle of R_filt at the held point."""
-    points = _solve(code, body, node_set, {celsius: celsius for celsius in CELSIUS})
-    if points is None:
-        # one point overflowed and stopped the whole run, so each is solved on its own
-        points = {}
-        for celsius in CELSIUS:
-            points.update(_solve(code, body, node_set, {celsius: celsius}) or {celsius: (float("nan"), float("nan"))})
+    """([(temperature, VREF)] from -40 to 85 C, points nudged). gap is VREF less the middle of R_filt at the held
+    point.
+
+    Each temperature is solved in a run of its own from every node of the nearest temperature already solved,
+    walking out from the corner's. From the held point's nodes alone, points 40 to 65 K away failed every
+    method and took the 6 ms transient fallback, about 40 s each and 1.2 mV low behind R_filt, which the gap
+    check lets through.
+    """
+    corner = float(os.environ["SIGNOFF_TEMP"])
+    starts = {corner: node_set}
+    points = {}
     nudged = 0
-    for nudge in NUDGES:
-        wrong = [celsius for celsius, (vref, middle) in points.items() if not _sound(vref, middle, gap)]
-        if not wrong:
-            break
-        nudged += len(wrong)
-        for celsius in wrong:
-            points.update(_solve(code, body, node_set, {celsius: celsius + nudge}) or {})
-    wrong = [(celsius, vref) for celsius, (vref, middle) in points.items() if not _sound(vref, middle, gap)]
-    if wrong:
-        raise spice.SpiceError(f"the sweep with code {code} left the reference's range at {wrong[0][0]:g} C "
-                               f"({wrong[0][1]:.4g} V) and 0.01 K either side, a false or off operating point")
-    return [(celsius, points[celsius][0]) for celsius in CELSIUS], nudged
+    for celsius in sorted(CELSIUS, key=lambda value: (abs(value - corner), value)):
+        nearest = min(starts, key=lambda value: (abs(value - celsius), value))
+        for nudge in (0.0, *NUDGES):
+            found = _solve(code, body, starts[nearest], celsius + nudge)
+            if found is not None and _sound(found[0], found[1], gap):
+                break
+            nudged += 1
+        else:
+            vref = float("nan") if found is None else found[0]
+            raise spice.SpiceError(f"the sweep with code {code} left the reference's range at {celsius:g} C "
+                                   f"({vref:.4g} V) and 0.01 K either side, a false or off operating point")
+        points[celsius] = found[0]
+        starts[celsius] = found[2]
+    return [(celsius, points[celsius]) for celsius in CELSIUS], nudged
 
 
-def _solve(code, body, node_set, temperatures):
-    """{temperature: (VREF, middle of R_filt)}, each solved at its own, possibly nudged, temperature; None if the
-    run overflowed."""
-    names = list(temperatures)
-    settings = [temperatures[name] for name in names]
-    # The loop's vectors are made before any analysis, so that they stay visible from every plot. temps has
-    # one spare element, because a vector of one is a scalar that cannot be indexed.
+def _solve(code, body, start, celsius):
+    """(VREF, middle of R_filt, node set) at one temperature, or None if the run overflowed."""
     # At the default reltol of 1e-3 Newton stops within about a millivolt of VREF, and single points of the sweep
     # landed 0.1 to 0.4 mV off the curve, as large as the bow being measured.
     deck = "\n".join([
-        f"* VREF with code {code} held, over temperature", *body, node_set, ".control", "option reltol=1e-5",
-        f"let temps = vector({len(settings) + 1})", *(f"let temps[{index}] = {value:g}" for index, value in enumerate(settings)),
-        "let celsius = 0", "let now = 0", "let middle = 0", "let k = 0",
-        f"while k < {len(names)}", "let celsius = temps[k]", "option temp = $&celsius", "op",
-        "let now = v(vref)", f"let middle = {FILTER_MIDDLE}", "echo sweep_point $&k $&now $&middle",
-        "let k = k + 1", "end", ".endc", ".end"])
-    log = run_or_overflow(deck, f"sweep{code}")
+        f"* VREF with code {code} held, at {celsius:g} C", *body, start, ".control", "option reltol=1e-5",
+        f"option temp = {celsius:g}", "op", "let vref_v = v(vref)", f"let middle = {FILTER_MIDDLE}",
+        "echo sweep_point $&vref_v $&middle", "print all", ".endc", ".end"])
+    log = run_or_overflow(deck, f"sweep{code}_{celsius:g}")
     if log is None:
         return None
-    rows = re.findall(r"(?m)^sweep_point (\S+) (\S+) (\S+)\s*$", log)
-    if [int(float(index)) for index, _, _ in rows] != list(range(len(names))):
-        raise spice.SpiceError(f"the sweep with code {code} gave {len(rows)} points, not the {len(names)} asked for")
-    return {names[int(float(index))]: (float(vref), float(middle)) for index, vref, middle in rows}
+    rows = re.findall(r"(?m)^sweep_point (\S+) (\S+)\s*$", log)
+    if len(rows) != 1:
+        raise spice.SpiceError(f"the sweep with code {code} printed no point at {celsius:g} C")
+    return float(rows[0][0]), float(rows[0][1]), node_set(log)
 
 
 def run_or_overflow(deck, name):
