@@ -4,8 +4,10 @@
 // let the core settle and then run a 5-bit successive approximation on the
 // trim DAC. Each trial first runs the loop closed at its own code, so the
 // first stage starts from that code's balance, and is then decided open with
-// the OTA inputs shorted, by the StrongARM latch against the sampled VG. The
-// final code is applied in closed loop, and ready rises once the loop has
+// the OTA inputs shorted, by the StrongARM latch against the sampled VG. While
+// the loop is open, half moves one DAC unit (half a code) against the code, so
+// the search ends on the code nearest the balance rather than the one below.
+// The final code is applied in closed loop, and ready rises once the loop has
 // recovered. Reset acts at once, without the clock, whenever rst_n or en is
 // low, and pd follows it.
 module asstrim_ctrl (
@@ -16,6 +18,7 @@ module asstrim_ctrl (
   output logic       pd,
   output logic       cal,
   output logic       srch,
+  output logic       half,
   output logic       lclk,
   output logic       ready,
   output logic [4:0] trim
@@ -55,6 +58,7 @@ module asstrim_ctrl (
   logic [1:0] cmp_sync;
   logic       cal_reg;
   logic       srch_reg;
+  logic       half_reg;
   logic       lclk_reg;
   logic       ready_reg;
   logic [4:0] trim_reg;
@@ -89,6 +93,7 @@ module asstrim_ctrl (
       trim_reg  <= 5'd16;
       cal_reg   <= 1'b0;
       srch_reg  <= 1'b0;
+      half_reg  <= 1'b0;
       lclk_reg  <= 1'b0;
       ready_reg <= 1'b0;
     end else begin
@@ -107,7 +112,8 @@ module asstrim_ctrl (
           end
 
         SEARCH: begin
-          // A set latch output means the trial code is above the balance point
+          // A set latch output means the trial code, less the half step, is
+          // above the balance point
           if (count == APPLY) begin
             trim_reg <= (cmp_sync[1] ? trim_reg & ~decided : trim_reg) | trial;
             decided  <= trial;
@@ -116,6 +122,7 @@ module asstrim_ctrl (
           if (count == OPEN_START) begin
             cal_reg  <= 1'b1;
             srch_reg <= 1'b1;
+            half_reg <= 1'b1;
           end
           if (count == STROBE_START)
             lclk_reg <= 1'b1;
@@ -124,6 +131,7 @@ module asstrim_ctrl (
             count    <= '0;
             cal_reg  <= 1'b0;
             srch_reg <= 1'b0;
+            half_reg <= 1'b0;
             lclk_reg <= 1'b0;
             trial    <= trial >> 1;
             if (trial[0])
@@ -160,6 +168,7 @@ module asstrim_ctrl (
   assign pd    = ~pin_rst_n | run_n;
   assign cal   = cal_reg & ~pd;
   assign srch  = srch_reg & ~pd;
+  assign half  = half_reg & ~pd;
   assign lclk  = lclk_reg & ~pd;
   assign ready = ready_reg & ~pd;
   assign trim  = pd ? 5'd16 : trim_reg;

@@ -7,6 +7,8 @@ module asstrim_ctrl_tb;
   localparam time SAMPLE_DELAY = 50ns;
   localparam time LATCH_DELAY  = 20ns;
   localparam int  MAX_MESSAGES = 20;
+  // The DAC unit that half switches in moves each decision down by half a code
+  localparam real HALF_STEP    = 0.5;
 
   // Planned sequence, as rising edges counted from the release of the pins.
   // Two edges go to the synchroniser and one to the RESET state. Each trial
@@ -32,15 +34,16 @@ module asstrim_ctrl_tb;
   wire        pd;
   wire        cal;
   wire        srch;
+  wire        half;
   wire        lclk;
   wire        ready;
   wire  [4:0] trim;
 
   // Icarus gives a false $isunknown on a concatenation of nets, so the outputs
   // are gathered in one vector first.
-  wire  [9:0] outputs = {pd, cal, srch, lclk, ready, trim};
+  wire [10:0] outputs = {pd, cal, srch, half, lclk, ready, trim};
 
-  real        balance = 0.5;
+  real        balance = 0.25;
   int         edges = 0;
   int         failures = 0;
   int         messages = 0;
@@ -48,19 +51,21 @@ module asstrim_ctrl_tb;
 
   asstrim_ctrl dut (
     .clk(clk), .rst_n(rst_n), .en(en), .cmp(cmp),
-    .pd(pd), .cal(cal), .srch(srch), .lclk(lclk), .ready(ready), .trim(trim)
+    .pd(pd), .cal(cal), .srch(srch), .half(half), .lclk(lclk), .ready(ready),
+    .trim(trim)
   );
 
   // A second instance is held in reset from time 0 by a variable initialised
   // in its declaration, which gives no reset edge, and it never gets a clock.
   // Its outputs must still be those of reset.
-  logic      held_low = 1'b0;
-  wire [9:0] tied_outputs;
+  logic       held_low = 1'b0;
+  wire [10:0] tied_outputs;
 
   asstrim_ctrl tied (
     .clk(held_low), .rst_n(held_low), .en(held_low), .cmp(held_low),
-    .pd(tied_outputs[9]), .cal(tied_outputs[8]), .srch(tied_outputs[7]),
-    .lclk(tied_outputs[6]), .ready(tied_outputs[5]), .trim(tied_outputs[4:0])
+    .pd(tied_outputs[10]), .cal(tied_outputs[9]), .srch(tied_outputs[8]),
+    .half(tied_outputs[7]), .lclk(tied_outputs[6]), .ready(tied_outputs[5]),
+    .trim(tied_outputs[4:0])
   );
 
   // Clock, stopped only while low
@@ -70,11 +75,13 @@ module asstrim_ctrl_tb;
 
   // Latch model
   // The decision is taken at the strobe and lands a little later, as in the
-  // StrongARM latch, and a power-down in between discards it.
+  // StrongARM latch, and a power-down in between discards it. The half unit
+  // counts only while half is high, so a missing or late half shows up as a
+  // wrong final code.
   logic decision;
 
   always @(posedge lclk) begin
-    decision = trim > balance;
+    decision = trim - (half === 1'b1 ? HALF_STEP : 0.0) > balance;
     #LATCH_DELAY;
     if (!pd)
       cmp = decision;
@@ -100,23 +107,25 @@ module asstrim_ctrl_tb;
     expect_bit("pd", pd, 1'b1);
     expect_bit("cal", cal, 1'b0);
     expect_bit("srch", srch, 1'b0);
+    expect_bit("half", half, 1'b0);
     expect_bit("lclk", lclk, 1'b0);
     expect_bit("ready", ready, 1'b0);
     if (trim !== 5'd16)
       fail($sformatf("trim is %b in reset, expected 10000", trim));
   endfunction
 
-  // Reference search
+  // Reference search, which ends on the code nearest the balance point
   function automatic int final_code(real p);
     if (p < 0.0)
       return 0;
     if (p > 31.0)
       return 31;
-    return $rtoi($floor(p));
+    return $rtoi($floor(p + HALF_STEP));
   endfunction
 
   // Each bit is set at its trial's apply phase and cleared one trial later,
-  // at the next apply phase, if the code was above the balance point.
+  // at the next apply phase, if the code less the half step was above the
+  // balance point.
   function automatic int planned_trim(int edge_count, real p);
     int code = 16;
     for (int i = 0; i < 5; i++) begin
@@ -125,7 +134,7 @@ module asstrim_ctrl_tb;
       if (edge_count < trial_edge)
         break;
       code |= weight;
-      if (edge_count >= trial_edge + BIT_CYCLES && code > p)
+      if (edge_count >= trial_edge + BIT_CYCLES && code - HALF_STEP > p)
         code &= ~weight;
     end
     return code;
@@ -157,10 +166,10 @@ module asstrim_ctrl_tb;
     #1ns;
     forever begin
       if ($isunknown(outputs))
-        fail($sformatf("unknown output pd %b cal %b srch %b lclk %b ready %b trim %b",
-                       pd, cal, srch, lclk, ready, trim));
-      if (tied_outputs !== 10'b1_0000_10000)
-        fail($sformatf("tied instance outputs %b, expected 1000010000", tied_outputs));
+        fail($sformatf("unknown output pd %b cal %b srch %b half %b lclk %b ready %b trim %b",
+                       pd, cal, srch, half, lclk, ready, trim));
+      if (tied_outputs !== 11'b1_00000_10000)
+        fail($sformatf("tied instance outputs %b, expected 10000010000", tied_outputs));
       #10ns;
     end
   end
@@ -174,6 +183,7 @@ module asstrim_ctrl_tb;
       expect_bit("pd", pd, edges < PD_FALL_EDGE);
       expect_bit("cal", cal, planned_open(edges));
       expect_bit("srch", srch, planned_open(edges));
+      expect_bit("half", half, planned_open(edges));
       expect_bit("lclk", lclk, planned_lclk(edges));
       expect_bit("ready", ready, edges >= READY_EDGE);
       if (trim !== planned_trim(edges, balance))
@@ -211,7 +221,7 @@ module asstrim_ctrl_tb;
     else if (edges != READY_EDGE)
       fail($sformatf("ready rose after edge %0d, planned %0d", edges, READY_EDGE));
     if (trim !== final_code(balance))
-      fail($sformatf("final trim %0d for balance %.1f, expected %0d",
+      fail($sformatf("final trim %0d for balance %.2f, expected %0d",
                      trim, balance, final_code(balance)));
   endtask
 
@@ -243,7 +253,8 @@ module asstrim_ctrl_tb;
   int  pulse_widths[3]  = '{50, 150, 1000};
   int  pulse_edges[10]  = '{1, 30, 68, 80, 82, 100, 148, 155, 170, 186};
   int  pulse_offsets[4] = '{30, 80, 130, 180};
-  real pulse_balance[4] = '{20.5, 6.5, 15.5, 27.5};
+  real quarter[2]       = '{0.25, 0.75};
+  real pulse_balance[4] = '{20.75, 6.25, 15.75, 27.25};
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -271,7 +282,7 @@ module asstrim_ctrl_tb;
 
     // Clock starts with the pins already released
     case_name = "clock start";
-    balance = 20.5;
+    balance = 20.75;
     #30ns;
     clock_on = 1'b1;
     finish_run();
@@ -306,12 +317,14 @@ module asstrim_ctrl_tb;
       finish_run();
     end
 
-    // Every balance point from below code 0 to above code 31
-    for (int k = -2; k <= 32; k++) begin
-      case_name = $sformatf("balance %.1f", k + 0.5);
-      restart(k + 0.5, 20 + 40 * ((k + 2) % 4));
-      finish_run();
-    end
+    // Every code from either side, with balance points from below code 0 to
+    // above code 31, a quarter code from the middle of each step
+    for (int k = -2; k <= 32; k++)
+      foreach (quarter[q]) begin
+        case_name = $sformatf("balance %.2f", k + quarter[q]);
+        restart(k + quarter[q], 20 + 40 * ((k + 2 + q) % 4));
+        finish_run();
+      end
 
     // en and rst_n pulses in every state of the sequence
     for (int s = 0; s < 2; s++)
