@@ -1,10 +1,11 @@
 * Calibration logic held in its ready state, with the trim code given
-.subckt idle_logic vdd vss pd cal srch lclk ready t0 t1 t2 t3 t4 code=16
+.subckt idle_logic vdd vss pd cal srch half lclk ready t0 t1 t2 t3 t4 code=16
 
 * Levels follow the supply, as the logic's own outputs would; 1 kOhm stands for a driver's resistance.
 bpd npd vss v = 0
 bcal ncal vss v = 0
 bsrch nsrch vss v = 0
+bhalf nhalf vss v = 0
 blclk nlclk vss v = 0
 bready nready vss v = v(vdd, vss)
 bt0 nt0 vss v = ({floor(code/1) - 2*floor(code/2)}) * v(vdd, vss)
@@ -15,6 +16,7 @@ bt4 nt4 vss v = ({floor(code/16) - 2*floor(code/32)}) * v(vdd, vss)
 rpd npd pd 1k
 rcal ncal cal 1k
 rsrch nsrch srch 1k
+rhalf nhalf half 1k
 rlclk nlclk lclk 1k
 rready nready ready 1k
 rt0 nt0 t0 1k

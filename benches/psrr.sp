@@ -5,8 +5,8 @@ asstrim supply rejection, logic idle in its ready state at code 16
 
 
 vsupply vdd 0 dc {vdd} ac 1
-xlogic vdd 0 pd cal srch lclk ready t0 t1 t2 t3 t4 idle_logic code=16
-xanalog vdd 0 vref vg vg cmp pd cal srch lclk ready t0 t1 t2 t3 t4 ready_out trim0 trim1 trim2 trim3 trim4 asstrim_analog
+xlogic vdd 0 pd cal srch half lclk ready t0 t1 t2 t3 t4 idle_logic code=16
+xanalog vdd 0 vref vg vg cmp pd cal srch half lclk ready t0 t1 t2 t3 t4 ready_out trim0 trim1 trim2 trim3 trim4 asstrim_analog
 xadc 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 ccmp cmp 0 5f
 

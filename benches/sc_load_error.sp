@@ -6,8 +6,8 @@ asstrim VREF under the switched-capacitor ADC load, logic idle in its ready stat
 
 
 vsupply vdd 0 {vdd}
-xlogic vdd 0 pd cal srch lclk ready t0 t1 t2 t3 t4 idle_logic code=16
-xanalog vdd 0 vref vg vg cmp pd cal srch lclk ready t0 t1 t2 t3 t4 ready_out trim0 trim1 trim2 trim3 trim4 asstrim_analog
+xlogic vdd 0 pd cal srch half lclk ready t0 t1 t2 t3 t4 idle_logic code=16
+xanalog vdd 0 vref vg vg cmp pd cal srch half lclk ready t0 t1 t2 t3 t4 ready_out trim0 trim1 trim2 trim3 trim4 asstrim_analog
 xadc vref 0 sc_load start=5u
 ccmp cmp 0 5f
 

@@ -14,7 +14,7 @@
 * Analog part. vgo is the OTA's side of VG and vg the mirror's side; the IP joins them, and the loop
 * bench alone breaks them apart. Control inputs come from the logic and reach every switch through
 * two kit inverters, so each switch sees a full-swing edge and its complement.
-.subckt asstrim_analog vdd vss vref vgo vg cmp pd_in cal_in srch_in lclk_in ready_in
+.subckt asstrim_analog vdd vss vref vgo vg cmp pd_in cal_in srch_in half_in lclk_in ready_in
 + t0_in t1_in t2_in t3_in t4_in ready trim0 trim1 trim2 trim3 trim4
 
 * switch drivers
@@ -24,6 +24,8 @@ xcal1 cal_in vss vss vdd vdd cal_b sky130_fd_sc_hd__inv_1
 xcal2 cal_b vss vss vdd vdd cal sky130_fd_sc_hd__inv_1
 xsrch1 srch_in vss vss vdd vdd srch_b sky130_fd_sc_hd__inv_1
 xsrch2 srch_b vss vss vdd vdd srch sky130_fd_sc_hd__inv_1
+xhalf1 half_in vss vss vdd vdd half_b sky130_fd_sc_hd__inv_1
+xhalf2 half_b vss vss vdd vdd half sky130_fd_sc_hd__inv_1
 xlclk1 lclk_in vss vss vdd vdd lclk_b sky130_fd_sc_hd__inv_1
 xlclk2 lclk_b vss vss vdd vdd lclk sky130_fd_sc_hd__inv_2
 xbyp1 ready_in vss vss vdd vdd byp sky130_fd_sc_hd__inv_1
@@ -57,7 +59,7 @@ xbuffer vdd vss vfilt vref vref vg pd buffer
 
 * amplifier and trim
 xota vdd vss b a vgo vg oout vgs dacp dacn cal cal_b srch srch_b ota
-xdac vdd vss vgf t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b dacp dacn dac
+xdac vdd vss vgf t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b half half_b dacp dacn dac
 xlatch vdd vss oout vgs lclk pd cmp latch
 
 * Wire loads between blocks, estimated until the blocks are placed
@@ -82,6 +84,8 @@ cw_cal cal vss 5f
 cw_cal_b cal_b vss 5f
 cw_srch srch vss 5f
 cw_srch_b srch_b vss 5f
+cw_half half vss 5f
+cw_half_b half_b vss 5f
 cw_lclk lclk vss 2.5f
 cw_byp byp vss 2.5f
 cw_byp_b byp_b vss 2.5f
@@ -99,6 +103,6 @@ cw_t4_b t4_b vss 5f
 
 * The IP: analog part and calibration logic
 .subckt asstrim vdd vss clk en rst_n vref ready trim0 trim1 trim2 trim3 trim4
-xctrl vdd vss clk en rst_n cmp pd cal srch lclk rdy t0 t1 t2 t3 t4 ctrl
-xanalog vdd vss vref vg vg cmp pd cal srch lclk rdy t0 t1 t2 t3 t4 ready trim0 trim1 trim2 trim3 trim4 asstrim_analog
+xctrl vdd vss clk en rst_n cmp pd cal srch half lclk rdy t0 t1 t2 t3 t4 ctrl
+xanalog vdd vss vref vg vg cmp pd cal srch half lclk rdy t0 t1 t2 t3 t4 ready trim0 trim1 trim2 trim3 trim4 asstrim_analog
 .ends asstrim

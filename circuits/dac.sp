@@ -1,5 +1,5 @@
 * 5-bit offset-trim current DAC, steered into the OTA first stage
-.subckt dac vdd vss vgf t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b dacp dacn
+.subckt dac vdd vss vgf t0 t1 t2 t3 t4 t0_b t1_b t2_b t3_b t4_b half half_b dacp dacn
 
 * Reference: one copy of an MF unit, turned around in an NMOS mirror to feed the unit diode
 * The units are not copied from vgf directly. Narrow strings copied MF's 2/8 device with a ratio that fell 12 to
@@ -113,6 +113,26 @@ xmu_9 u_9 vgu u_8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218
 xmu_10 u_10 vgu u_9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu_11 u_11 vgu u_10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmu_12 dacn vgu u_11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* half unit, bit 0's string
+* A code moves two units between dacp and dacn, so one unit is half a code. It is dumped to vss while the loop is
+* closed, which leaves every code's balance as it was, and goes onto dacn through each open phase, so a trial is
+* decided as if its code were half a step lower. A bit then stays set when the code less one half is still at or
+* below the balance, and the search ends on the code nearest it. The switches are those of the bits.
+xmh_1 h_1 vgu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_2 h_2 vgu h_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_3 h_3 vgu h_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_4 h_4 vgu h_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_5 h_5 vgu h_4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_6 h_6 vgu h_5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_7 h_7 vgu h_6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_8 h_8 vgu h_7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_9 h_9 vgu h_8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_10 h_10 vgu h_9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_11 h_11 vgu h_10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmh_12 sh vgu h_11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmph dacn half_b sh vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmvh vss half sh vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire loads: each unit string is a column of its own, so its inner nodes are a few micrometres long and under
 * 0.5 fF; dacp and dacn carry their 100 um runs to the OTA in the top level.

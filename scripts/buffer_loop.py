@@ -31,7 +31,7 @@ def run(name, extra, start):
     deck = "\n".join([
         f"* buffer loop, {name}", decks.header(), decks.cells(), opened_top(), decks.bench_file("idle_logic.sp"),
         "vsupply vdd 0 {vdd}", calibration.ANALOG, calibration.LOAD, *extra,
-        "xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code=16", "ccmp cmp 0 5f",
+        "xlogic vdd 0 pd cal srch half lclk rdy t0 t1 t2 t3 t4 idle_logic code=16", "ccmp cmp 0 5f",
         start,
         ".control", "op", "print v(vref) v(xanalog.vfilt) v(xanalog.vrefc)",
         "ac dec 20 1 1g", "let vx1 = v(xanalog.feedback)", f"let ix1 = i({PROBE_V})",

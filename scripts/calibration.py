@@ -11,7 +11,7 @@ import decks
 import spice
 import waveform
 
-ANALOG = ("xanalog vdd 0 vref vg vg cmp pd cal srch lclk rdy t0 t1 t2 t3 t4 ready trim0 trim1 trim2 trim3 trim4 "
+ANALOG = ("xanalog vdd 0 vref vg vg cmp pd cal srch half lclk rdy t0 t1 t2 t3 t4 ready trim0 trim1 trim2 trim3 trim4 "
           "asstrim_analog")
 LOAD = "xadc 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6"
 RELEASE = 2e-6
@@ -60,7 +60,7 @@ def search(offset_mv=0.0, open_r3=False):
     """The co-simulated calibration from power-up at the corner: its code, VG's worst droop in a hold, and the log."""
     deck = "\n".join([
         "* trim search at the corner", decks.header(), cells(offset_mv, open_r3), top(), ANALOG, LOAD,
-        "xctrl vdd 0 clk en rst_n cmp pd cal srch lclk rdy t0 t1 t2 t3 t4 ctrl",
+        "xctrl vdd 0 clk en rst_n cmp pd cal srch half lclk rdy t0 t1 t2 t3 t4 ctrl",
         "vsupply vdd 0 pwl(0 0 1u {vdd})",
         f"vreset rstsrc 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 10e-9:g} {{vdd}})", "rreset rstsrc rst_n 200",
         "ren vdd en 10k",
@@ -122,7 +122,7 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
     results = {}
     for code in codes:
         body = [decks.header(), cells(offset_mv, open_r3), top(), decks.bench_file("idle_logic.sp"), ANALOG, LOAD,
-                f"xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
+                f"xlogic vdd 0 pd cal srch half lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
                 "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f"]
         log = None
         starts = [(NODESET, nudge) for nudge in (0.0, *NUDGES)]

@@ -29,8 +29,10 @@ HALVINGS = 7
 VREF_RANGE = (1.05, 1.30)
 MAX_GAP = 1e-3
 
+# The half unit stays off, so that the figure is the latch's own offset and not the half code that the logic adds
 DRIVERS = [
     "vpd pd 0 0",
+    "vhalf half 0 0",
     "vready rdy 0 0",
     f"vcal cal 0 pwl(0 0 {OPEN:g} 0 {OPEN + 2e-9:g} {{vdd}})",
     f"vsrch srch 0 pwl(0 0 {OPEN:g} 0 {OPEN + 2e-9:g} {{vdd}})",

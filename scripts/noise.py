@@ -118,7 +118,7 @@ def main():
         decks.top_level(decks.folder()), decks.bench_file("idle_logic.sp"),
         "vsupply vdd 0 {vdd}",
         calibration.ANALOG, calibration.LOAD,
-        "xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code=16",
+        "xlogic vdd 0 pd cal srch half lclk rdy t0 t1 t2 t3 t4 idle_logic code=16",
         "ccmp cmp 0 5f",
         # .noise needs an input source; this one is tied to nothing but its own resistor.
         "vnoise_in nin 0 dc 0 ac 1", "rnoise_in nin 0 1k",

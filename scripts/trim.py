@@ -45,7 +45,7 @@ def forced(code):
 def body():
     return [decks.header(), cells(), decks.top_level(decks.folder()), decks.bench_file("idle_logic.sp"),
             calibration.ANALOG, calibration.LOAD, f".param code={MIDDLE} forced=0",
-            "xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
+            "xlogic vdd 0 pd cal srch half lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
             "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f"]
 
 

@@ -24,7 +24,7 @@ def main():
     deck = "\n".join([
         "* V-I loop gain", decks.header(), netlist(), calibration.top(), decks.bench_file("idle_logic.sp"),
         calibration.ANALOG, calibration.LOAD,
-        "xlogic vdd 0 pd cal srch lclk rdy t0 t1 t2 t3 t4 idle_logic code=16",
+        "xlogic vdd 0 pd cal srch half lclk rdy t0 t1 t2 t3 t4 idle_logic code=16",
         "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f", start,
         ".control", "ac dec 20 1 1g",
         "let vx1 = v(xanalog.xvi.fgate)", "let ix1 = i(v.xanalog.xvi.vprobe)",
