@@ -3,6 +3,7 @@
 import sys
 
 import calibration
+import code_error
 
 
 def main():
@@ -10,8 +11,7 @@ def main():
     ideal, points = calibration.ideal_code(found.code)
     if calibration.MIDDLE not in points:
         points.update(calibration.held([calibration.MIDDLE]))
-    print(f"code = {found.code}")
-    print(f"ideal_code = {ideal}")
+    print("\n".join(code_error.code_lines(found.code, ideal)))
     print(f"vref_cal_mv = {points[found.code].vref * 1e3:.6g}")
     print(f"vref_raw_mv = {points[calibration.MIDDLE].vref * 1e3:.6g}")
     return 0
