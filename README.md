@@ -9,7 +9,8 @@ junction drop to it. A third junction, biased by a copy of VREF_core across a re
 against a core junction through two R3 resistors, which removes part of the remaining bow. An RC filter takes the
 core's noise off VREF, and a unity-gain buffer drives the ADC's reference input from the filtered node. A small
 state machine runs a successive approximation on a 5-bit current DAC in the OTA: each trial runs the loop closed at
-its own code, then opens it with the inputs shorted and lets a StrongARM latch decide the sign.
+its own code, then opens it with the inputs shorted and half a code taken off, and lets a StrongARM latch decide
+the sign.
 
 ```
  vdd ─┬─────────┬──────────┬──────────────┬──────────────┐
@@ -66,7 +67,9 @@ doc/crossings.md.
 | Verilog-A model, flow of the logic | | | | | not built |
 
 In the 30 mismatch samples the search chose the ideal code 11 times and one code below it 19 times (codes 10 to
-19), because a successive approximation rounds down. VREF after trim spans 1146.7 to 1165.2 mV.
+19), because a successive approximation rounds down. VREF after trim spans 1146.7 to 1165.2 mV. Each trial is now
+decided half a code low, so the search ends on the nearest code; this CI run predates that change, and the runs
+made since are in doc/notes/search-rounding.md.
 
 Rows of the project's own, from the design review:
 
@@ -153,8 +156,6 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
   folding node and turns the excess into the dacn mirror (doc/notes/vi-second-state.md).
 - M3 works at half the VSD of M1 and M2, so the core alone gives about 40 dB of supply rejection at 1 kHz with ff
   devices, 85 C, 1.62 V and low resistors. R_filt of 20.6 MOhm makes up the rest (doc/notes/rejection-fast-low-supply.md).
-- The successive approximation rounds down, so VREF after trim sits about half a step above its centred value; the
-  spread is the same.
 - The bow at tt is near 1 mV, because the two R3 carry up to 1.2 uA of Q3's 7 uA and give its current an exponent
   of 0.38. A follower on the R3 pair removes that on the schematic but upsets the start-up, and the counts of the
   junction fit (doc/fit.toml) rest on a flat current in Q3 and give 107 ppm/C, so the core keeps its first-cut

@@ -31,6 +31,9 @@ one above it whenever the balance lies in the upper half of a step. That is with
 The residue after trim is then spread over a whole step either way, so the sigma of VREF does not change,
 but its mean sits about half a step (4.5 mV at VREF) above the centred value.
 
+A half unit on the DAC now moves each decision half a code down, so the search ends on the nearest code
+(doc/notes/search-rounding.md).
+
 ## Droop of VG in the open phase
 
 After the OTA's second stage was cut to 6 uA, the tempco bench at ff_hot gave a VG droop of +2.41 mV against
