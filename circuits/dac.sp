@@ -115,10 +115,12 @@ xmu_11 u_11 vgu u_10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1
 xmu_12 dacn vgu u_11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * half unit, bit 0's string
-* A code moves two units between dacp and dacn, so one unit is half a code. It is dumped to vss while the loop is
-* closed, which leaves every code's balance as it was, and goes onto dacn through each open phase, so a trial is
-* decided as if its code were half a step lower. A bit then stays set when the code less one half is still at or
-* below the balance, and the search ends on the code nearest it. The switches are those of the bits.
+* A code moves two units between dacp and dacn, so one unit is half a code. The unit sits on dacp while the loop is
+* closed and goes to vss through each open phase, so a trial is decided as if its code were half a step lower, and
+* the search ends on the code nearest the balance. It is taken off dacp rather than added to dacn, because dacn
+* reaches the fold through a mirror of about 1 pF of gate, which lags the step by some 100 ns at code 16 and more
+* at high codes. Added to dacn, the unit moved the decision by 0.38 code at tt instead of 0.5. The switches are
+* those of the bits.
 xmh_1 h_1 vgu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmh_2 h_2 vgu h_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmh_3 h_3 vgu h_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -131,8 +133,22 @@ xmh_9 h_9 vgu h_8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218
 xmh_10 h_10 vgu h_9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmh_11 h_11 vgu h_10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmh_12 sh vgu h_11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmph dacn half_b sh vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmvh vss half sh vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmph dacp half sh vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmvh vss half_b sh vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* one more unit always to dacn, which balances the half unit in closed loop
+xmw_1 w_1 vgu vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_2 w_2 vgu w_1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_3 w_3 vgu w_2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_4 w_4 vgu w_3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_5 w_5 vgu w_4 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_6 w_6 vgu w_5 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_7 w_7 vgu w_6 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_8 w_8 vgu w_7 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_9 w_9 vgu w_8 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_10 w_10 vgu w_9 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_11 w_11 vgu w_10 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmw_12 dacn vgu w_11 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Wire loads: each unit string is a column of its own, so its inner nodes are a few micrometres long and under
 * 0.5 fF; dacp and dacn carry their 100 um runs to the OTA in the top level.
