@@ -11,8 +11,10 @@ import re
 import sys
 
 import calibration
+import code_error
 import decks
 import spice
+import tempco
 import waveform
 
 BAND = 0.005
@@ -95,6 +97,8 @@ def figures(times, waves, vdd, ramp_end, cycles, final, start):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--offset-mv", type=float, default=0.0, help="an OTA offset forced at its + input")
+    parser.add_argument("--calibration", action="store_true",
+                        help="also the code against the ideal one, and the box coefficient at the chosen code")
     args = parser.parse_args()
     vdd = float(os.environ["SIGNOFF_VDD"])
     ramp_us = float(os.environ["SIGNOFF_RAMP_US"])
@@ -105,6 +109,13 @@ def main():
     found = figures(times, waves, vdd, 1e-6 + ramp_us * 1e-6, settle_cycles(), final, start)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+
+    # The offset runs judge the search that this start-up ran, so no other bench repeats it
+    if args.calibration:
+        ideal, _ = calibration.ideal_code(code, offset_mv=args.offset_mv)
+        point = calibration.held([code], sweep=True, offset_mv=args.offset_mv)[code]
+        print("\n".join(code_error.code_lines(code, ideal)[1:]))
+        print("\n".join(tempco.curve_lines(point)))
     return 0
 
 

@@ -7,6 +7,14 @@ import bandgap
 import calibration
 
 
+def curve_lines(point):
+    """Printed figures of a held code's sweep over temperature."""
+    celsius, volts = (list(column) for column in zip(*point.curve))
+    return [f"vref_min_v = {min(volts):.7g}", f"vref_max_v = {max(volts):.7g}",
+            f"box_ppm = {bandgap.box_ppm(celsius, volts):.5g}", f"nudged_points = {point.nudged}",
+            f"bow_mv = {bandgap.bow_mv(celsius, volts):.4g}"]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--offset-mv", type=float, default=0.0, help="an OTA offset forced at its + input")
@@ -14,15 +22,10 @@ def main():
     args = parser.parse_args()
     found = calibration.search(args.offset_mv, args.open_r3)
     point = calibration.held([found.code], sweep=True, offset_mv=args.offset_mv, open_r3=args.open_r3)[found.code]
-    celsius, volts = zip(*point.curve)
     print(f"code = {found.code}")
     print(f"droop_mv = {found.droop_mv:.4g}")
     print(f"vref_v = {point.vref:.7g}")
-    print(f"vref_min_v = {min(volts):.7g}")
-    print(f"vref_max_v = {max(volts):.7g}")
-    print(f"box_ppm = {bandgap.box_ppm(list(celsius), list(volts)):.5g}")
-    print(f"nudged_points = {point.nudged}")
-    print(f"bow_mv = {bandgap.bow_mv(list(celsius), list(volts)):.4g}")
+    print("\n".join(curve_lines(point)))
     return 0
 
 
