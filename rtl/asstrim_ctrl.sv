@@ -5,8 +5,8 @@
 // trim DAC. Each trial first runs the loop closed at its own code, so the
 // first stage starts from that code's balance, and is then decided open with
 // the OTA inputs shorted, by the StrongARM latch against the sampled VG. While
-// the loop is open, half moves one DAC unit (half a code) against the code, so
-// the search ends on the code nearest the balance rather than the one below.
+// the loop is open, half takes one DAC unit, half a code, off the trial code,
+// so the search ends on the code nearest the balance rather than the one below.
 // The final code is applied in closed loop, and ready rises once the loop has
 // recovered. Reset acts at once, without the clock, whenever rst_n or en is
 // low, and pd follows it.

@@ -11,20 +11,22 @@ VREF's mean sat about half a step (4 to 5 mV at VREF) high.
 ## Fix
 
 Each decision is now taken half a code lower, in the DAC and the logic together. Code c puts c units on dacp and
-32 - c on dacn, so a code moves two units of dacp - dacn, and one unit is half a code. The DAC has one more unit,
-a string like bit 0's, with its own pair of switches:
+32 - c on dacn, so a code moves two units of dacp - dacn, and one unit is half a code. The DAC has two more units,
+strings like bit 0's. One is always on dacn. The other, the half unit, has its own pair of switches:
 
-| Phase | half | Half unit goes to | dacp - dacn, in units | Decided as code |
+| Phase | half | Half unit goes to | dacp, dacn in units | Decided as code |
 |---|---|---|---|---|
-| closed loop, every state | low | vss | 2c - 32 | c |
-| open phase of a trial | high | dacn | 2c - 33 | c - 1/2 |
+| closed loop, every state | low | dacp | c + 1, 33 - c | c |
+| open phase of a trial | high | vss | c, 33 - c | c - 1/2 |
 
-The closed-loop balance of every code is unchanged, and so are the trim, the reach and every held-code bench. A
-trial keeps its bit when c - 1/2 is at or below the balance, so the last code kept is the one nearest it.
+In closed loop the two new units cancel, so the balance of every code is unchanged, and so are the trim, the reach
+and every held-code bench. A trial keeps its bit when c - 1/2 is at or below the balance, so the last code kept is
+the one nearest it. For example, a die whose balance lies at 16.7 keeps bit 0 at code 17, since 16.5 is below the
+balance, where the old search cleared it and ended on 16.
 
 The logic has a new output, half, with the timing of srch (high through counts 12 to 15 of each trial, low in
 reset and in every other state). It reaches the DAC through two kit inverters like every other control. It is a
-pin of its own rather than srch because the comparator bench drives cal and srch itself and must hold the half unit
+pin of its own rather than srch because the comparator bench drives cal and srch itself and holds the half unit
 off, so that it still measures the latch's own offset. The idle logic of the DC benches holds half low, as the
 ready state does.
 
@@ -35,67 +37,101 @@ ready state does.
 | half, half_b (ports, before dacp) | circuits/dac.sp |
 | half (held low) | benches/idle_logic.sp; the comparator bench drives it to 0 V |
 
+## The half unit on dacn was too slow
+
+The first version left the half unit on vss in closed loop and added it to dacn through each open phase (runs on
+commit d20b2c2, the same benches as below). The search then found the ideal code in all five code-error runs at tt
+and ss_cold, but at ff_hot with +3.6 mV forced it chose 10 for a balance at 10.65, and one of 8 mismatch samples at
+tt chose 18 for a balance at 18.56. Both balances lie more than 0.05 code above the middle of the step.
+
+To see how far the unit really moves a decision, we ran the comparator bench with the half unit switched with cal
+and srch (a copy of the bench made for this check, not kept). The trip moved from -35.35 uV to +191.7 uV at tt and
+to +191.6 uV at ff_hot, where half a code at code 16 is about 300 uV, so the unit counted as 0.38 code. The cause
+is the dacn mirror (4/16 diode and copy, about 1 pF of gate). At the DAC's few hundred nanoamps its pole is near
+100 ns, so a step on dacn reaches the fold late and only part of its charge is in the first stage when the latch
+is strobed. At high codes dacn carries fewer units and the lag grows.
+
+The half unit now sits on dacp in closed loop and is taken off it through each open phase, with a fixed unit on
+dacn to balance it. dacp reaches the fold through xmlim with no mirror, so the step is there within a nanosecond.
+The same check gave +262.1 uV at tt and +262 uV at ff_hot, against -35.25 and -50.75 uV with the unit held off,
+a move of 0.495 code at tt and 0.504 code at ff_hot. Each side of the
+DAC now carries one more unit of common-mode current (about 22 nA), and the supply 44 nA more.
+
 ## Sign check
 
-We held codes 16 and 17 at tt (nominal, extracted core, -0.6 mV forced at the OTA input, on d20b2c2) with the
-held-point routine of the benches, once as they stand and once with the idle logic's half source set to vdd. The
-second case is a check made for this note and is not a bench.
+We held codes 16 and 17 at tt (nominal, extracted core, -0.6 mV forced at the OTA input, commit 7dbc191) with
+the held-point routine of the benches, once as they stand and once with the idle logic's half source set to vdd.
+The second case is a check made for this note and is not a bench.
 
 | Code | V(B) - V(A), half low | V(B) - V(A), half high |
 |---|---|---|
-| 16 | +0.583 mV | +0.879 mV |
-| 17 | -0.017 mV | +0.284 mV |
+| 16 | +0.581 mV | +0.879 mV |
+| 17 | -0.019 mV | +0.284 mV |
 
-The step is 0.600 mV, and the half unit moves the balance by +0.501 code at 17 and +0.492 code at 16, the way a
-lower code does. A decision taken with half high is therefore the decision at c - 1/2.
+The step is 0.600 mV, and the half unit moves the balance by +0.495 code at 16 and +0.504 code at 17, the way a
+lower code does. A decision taken with half high is therefore the decision at c - 1/2. The first version gave
++0.492 and +0.501 code here, since a held point has no lag.
 
 ## Runs
 
-Every run below is on commit d20b2c2, with the extracted core and the other blocks as schematics.
+Every run below is on commit 7dbc191, with the extracted core and the other blocks as schematics.
 `signoff sim signoff/asstrim.toml code_error --corner tt -j 2` gave:
 
 | Offset forced | Code | Ideal | Signed error | V(B) - V(A) at the code |
 |---|---|---|---|---|
-| -7.8 mV | 28 | 28 | 0 | +0.254 mV |
-| -4.2 mV | 23 | 23 | 0 | -0.161 mV |
-| -0.6 mV | 17 | 17 | 0 | -0.017 mV |
-| +3.6 mV | 10 | 10 | 0 | +0.174 mV |
-| +7.8 mV | 4 | 4 | 0 | -0.247 mV |
+| -7.8 mV | 28 | 28 | 0 | +0.252 mV |
+| -4.2 mV | 23 | 23 | 0 | -0.163 mV |
+| -0.6 mV | 17 | 17 | 0 | -0.019 mV |
+| +3.6 mV | 10 | 10 | 0 | +0.172 mV |
+| +7.8 mV | 4 | 4 | 0 | -0.249 mV |
 
 Every run found the ideal code, two of them on the code below the balance and three on the code above it. The
--0.6 mV run chose 16 before the change.
+-0.6 mV run chose 16 before the change. The same bench at the other corners (`--corner ss_cold`, then
+`--corner ff_hot`):
+
+| Offset forced | ss_cold: code, ideal, signed error | ff_hot: code, ideal, signed error |
+|---|---|---|
+| -7.8 mV | 28, 28, 0 | 28, 28, 0 |
+| -4.2 mV | 23, 23, 0 | 23, 23, 0 |
+| -0.6 mV | 17, 17, 0 | 17, 17, 0 |
+| +3.6 mV | 10, 10, 0 | 11, 11, 0 |
+| +7.8 mV | 4, 3, +1 | 4, 4, 0 |
+
+At ss_cold with +7.8 mV, codes 3 and 4 leave +0.297 and -0.300 mV, so the balance lies 0.003 code below the middle
+of the step and either code is as near. The search took the upper one.
 
 `signoff sim signoff/asstrim.toml mismatch --corner tt --samples 8 -j 2` gave:
 
-| Sample | Code | Ideal | V(B) - V(A) at the code | at the code above |
-|---|---|---|---|---|
-| 1 | 15 | 15 | +0.008 mV | -0.724 mV |
-| 2 | 16 | 16 | +0.034 mV | -0.542 mV |
-| 3 | 17 | 17 | +0.019 mV | -0.604 mV |
-| 4 | 18 | 19 | +0.343 mV | -0.275 mV |
-| 5 | 16 | 16 | +0.192 mV | -0.431 mV |
-| 6 | 19 | 19 | -0.038 mV | -0.751 mV |
-| 7 | 17 | 17 | +0.281 mV | -0.373 mV |
-| 8 | 15 | 15 | -0.124 mV | -0.779 mV |
+| Sample | Code | Ideal | V(B) - V(A) at the code below | at the code | at the code above |
+|---|---|---|---|---|---|
+| 1 | 15 | 15 | +0.579 mV | +0.007 mV | -0.722 mV |
+| 2 | 16 | 16 | +0.665 mV | +0.027 mV | -0.549 mV |
+| 3 | 17 | 17 | +0.605 mV | +0.014 mV | -0.611 mV |
+| 4 | 19 | 19 | +0.346 mV | -0.270 mV | -1.006 mV |
+| 5 | 16 | 16 | +0.955 mV | +0.186 mV | -0.435 mV |
+| 6 | 19 | 19 | +0.566 mV | -0.052 mV | -0.769 mV |
+| 7 | 17 | 17 | +0.883 mV | +0.278 mV | -0.375 mV |
+| 8 | 15 | 15 | +0.456 mV | -0.127 mV | -0.782 mV |
 
-Seven samples found the ideal code, two of them (6 and 8) on the code above the balance. Sample 4's balance lies
-0.055 code (34 uV at the input) above the middle of its step, which is the size of the latch's offset, and it chose
-one below. VREF after trim spans 1149.6 to 1157.8 mV with a mean of 1153.7 mV and a sigma of 2.75 mV.
+Every sample found the ideal code, three of them (4, 6 and 8) on the code above the balance. Sample 4, whose
+balance lies 0.06 code above the middle of its step, is the one that the first version sent to 18. VREF after trim
+spans 1149.8 to 1155.3 mV with a mean of 1152.4 mV and a sigma of 2.11 mV. The added devices change the kit's
+mismatch draws a little, so VREF before trim differs by a few millivolts from the first version's run, sample by
+sample, while the nominal point moved by 0.03 mV.
 
-The benches that hold a code or drive the switches themselves are unchanged, as they should be:
+The benches that hold a code or drive the switches themselves are unchanged:
 
 | Bench at tt | Before (CI run on 1f79410) | Now |
 |---|---|---|
-| comparator, offset_uv (`--samples 0`) | -35.4 | -35.35 |
+| comparator, offset_uv (`--samples 0`) | -35.4 | -35.25 |
+| comparator at ff_hot, offset_uv | -50.8 | -50.75 |
 | trim, range_mv | 9.23 | 9.23 |
-| psrr, psrr_1k_db | 75.3 | 75.29 |
-| loop, pm_deg | 56.4 | 56.43 |
-| powerdown at ff_hot, idd_off_ua | 0.113 | 0.113 |
 
 The start-up at tt with a 10 us ramp (`signoff sim signoff/asstrim.toml startup --corner tt --at ramp_us=10`) now
-chooses code 16 where it chose 15, so the nominal die's balance lies between 15.5 and 16.
-VREF is 1.1502 V against 1.1606 V, and ready still rises 36.04 us after the ramp. The same bench run on e7cd87a
-gave code 15 and a supply current of 68.86 uA, and it now gives 67.54 uA at code 16. VREF_core where the search
-begins is -1.64 mV from its final value against -1.46 mV on e7cd87a. Both miss the 1 mV row, which is pending.
-The two waveforms agree within 0.4 mV up to the clamp's release about 8.5 us after the ramp, part by 3 mV there,
-and come back within 1 mV of each other 1 us later. The cause of that shift was not traced.
+chooses code 16 where it chose 15, so the nominal die's balance lies between 15.5 and 16. VREF is 1.1502 V against
+1.1606 V, ready still rises 36.04 us after the ramp, and the supply current is 67.56 uA against 68.86 uA at code 15
+(the same bench run on e7cd87a). VREF_core where the search begins is -1.87 mV from its final value, against
+-1.46 mV on e7cd87a and -1.64 mV with the first version. The row was already missed and is pending. The waveforms
+agree within 1 mV up to the start-up clamp's release, about 8.5 us after the ramp, which comes a little later with
+each string added on the DAC's unit mirror (24 more gates of 0.42/8 in all). The recovery from there is the same
+but later, and it is about 0.4 us behind when the search begins.
