@@ -54,8 +54,8 @@ is strobed. At high codes dacn carries fewer units and the lag grows.
 The half unit now sits on dacp in closed loop and is taken off it through each open phase, with a fixed unit on
 dacn to balance it. dacp reaches the fold through xmlim with no mirror, so the step is there within a nanosecond.
 The same check gave +262.1 uV at tt and +262 uV at ff_hot, against -35.25 and -50.75 uV with the unit held off,
-a move of 0.495 code at tt and 0.504 code at ff_hot. Each side of the
-DAC now carries one more unit of common-mode current (about 22 nA), and the supply 44 nA more.
+a move of 0.495 code at tt and 0.504 code at ff_hot. Each side of the DAC now carries one more unit of common-mode
+current (about 22 nA), and the supply 44 nA more.
 
 ## Sign check
 
@@ -119,13 +119,20 @@ spans 1149.8 to 1155.3 mV with a mean of 1152.4 mV and a sigma of 2.11 mV. The a
 mismatch draws a little, so VREF before trim differs by a few millivolts from the first version's run, sample by
 sample, while the nominal point moved by 0.03 mV.
 
-The benches that hold a code or drive the switches themselves are unchanged:
+The benches that hold a code or drive the switches themselves are unchanged (tt unless named):
 
-| Bench at tt | Before (CI run on 1f79410) | Now |
+| Bench, figure | Before (CI run on 1f79410) | Now |
 |---|---|---|
-| comparator, offset_uv (`--samples 0`) | -35.4 | -35.25 |
-| comparator at ff_hot, offset_uv | -50.8 | -50.75 |
-| trim, range_mv | 9.23 | 9.23 |
+| comparator, offset_uv (`--samples 0`) | -35.4 uV | -35.25 uV |
+| comparator at ff_hot, offset_uv (`--samples 0`) | -50.8 uV | -50.75 uV |
+| trim, range_mv | 9.23 mV | 9.23 mV |
+| loop, phase margin | 56.4 deg | 56.5 deg |
+| psrr, psrr_1k | 75.3 dB | 75.30 dB |
+| vi_loop, phase margin | 72.9 deg | 73.04 deg |
+| buffer_loop, phase margin with C_out alone and with 50 pF more | 77.2, 86.3 deg | 77.2, 86.28 deg |
+| noise at 10 kHz | 45.8 nV/rtHz | 45.77 nV/rtHz |
+| sc_load, error and kick | 0.69, 0.14 mV | 0.694, 0.143 mV |
+| powerdown at ff_hot, supply current with en low | 0.113 uA | 0.113 uA |
 
 The start-up at tt with a 10 us ramp (`signoff sim signoff/asstrim.toml startup --corner tt --at ramp_us=10`) now
 chooses code 16 where it chose 15, so the nominal die's balance lies between 15.5 and 16. VREF is 1.1502 V against
@@ -135,3 +142,18 @@ chooses code 16 where it chose 15, so the nominal die's balance lies between 15.
 agree within 1 mV up to the start-up clamp's release, about 8.5 us after the ramp, which comes a little later with
 each string added on the DAC's unit mirror (24 more gates of 0.42/8 in all). The recovery from there is the same
 but later, and it is about 0.4 us behind when the search begins.
+
+At ss_cold the same start-up bench (`--corner ss_cold --at ramp_us=10`) chooses code 16, and ready rises at
+36.04 us. VREF_core where the search begins is -33.4 mV from its final value (-35.3 mV in the CI run).
+
+## Box coefficient at tt from a false point
+
+The tempco bench at tt (`signoff sim signoff/asstrim.toml tempco --corner tt`) holds code 16 and gives 23.17 ppm/C
+and a bow of 1.93 mV, against 13.24 ppm/C and 1.04 mV at code 15 on e7cd87a (same bench). The figures are not the
+circuit's. From -40 to -20 C the sweep lands on a false point inside R_filt, where VREF sits about 1.1 mV below
+VREF_core. The middle of R_filt is only 0.32 mV from VREF there, within the 2 mV that the sweep accepts, so the
+point is kept. Solved again at -39.99 C from the same node set, VREF is 1148.19 mV and VREF_core 1148.21 mV, where
+the kept point had 1147.04 mV. A continuation from -35 to -20 C stays on the false branch, but VREF_core on it
+(1148.46 to 1149.16 mV) follows the sound points on either side. With VREF taken as VREF_core less the 0.015 mV
+seen at the sound points, the curve spans 1148.19 to 1150.37 mV, about 15 ppm/C. This estimate comes from a check
+deck made from the bench's own sweep deck and is not a bench figure.
