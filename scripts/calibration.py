@@ -57,21 +57,33 @@ Search = namedtuple("Search", "code droop_mv log")
 
 
 def search(offset_mv=0.0, open_r3=False):
-    """The co-simulated calibration from power-up at the corner: its code, VG's worst droop in a hold, and the log."""
-    deck = "\n".join([
-        "* trim search at the corner", decks.header(), cells(offset_mv, open_r3), top(), ANALOG, LOAD,
-        "xctrl vdd 0 clk en rst_n cmp pd cal srch half lclk rdy t0 t1 t2 t3 t4 ctrl",
-        "vsupply vdd 0 pwl(0 0 1u {vdd})",
-        f"vreset rstsrc 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 10e-9:g} {{vdd}})", "rreset rstsrc rst_n 200",
-        "ren vdd en 10k",
-        f"vclock clksrc 0 pulse(0 {{vdd}} {RELEASE + 37e-9:g} 2n 2n 98n 200n)", "rclock clksrc clk 200",
-        ".option klu", f".tran 10n {STOP:g}",
-        ".control", "save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(ready) v(vref) v(vg) v(cal)", "run",
-        *(f"meas tran level{bit} find v(trim{bit}) at={STOP - 20e-9:g}" for bit in range(5)),
-        f"meas tran ready_level find v(ready) at={STOP - 20e-9:g}",
-        "wrdata search.dat v(vg) v(cal)",
-        ".endc", ".end"])
-    log = decks.run(deck, "search")
+    """The co-simulated calibration from power-up at the corner: its code, VG's worst droop in a hold, and the log.
+
+    The initial point at zero supply can overflow inside res_xhigh_po (a mismatch sample at tt did), and the run is
+    then made again 0.01 K away, as the held points are.
+    """
+    corner = float(os.environ["SIGNOFF_TEMP"])
+    for nudge in (0.0, *NUDGES):
+        setting = [f"option temp = {corner + nudge:g}"] if nudge else []
+        deck = "\n".join([
+            "* trim search at the corner", decks.header(), cells(offset_mv, open_r3), top(), ANALOG, LOAD,
+            "xctrl vdd 0 clk en rst_n cmp pd cal srch half lclk rdy t0 t1 t2 t3 t4 ctrl",
+            "vsupply vdd 0 pwl(0 0 1u {vdd})",
+            f"vreset rstsrc 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 10e-9:g} {{vdd}})", "rreset rstsrc rst_n 200",
+            "ren vdd en 10k",
+            f"vclock clksrc 0 pulse(0 {{vdd}} {RELEASE + 37e-9:g} 2n 2n 98n 200n)", "rclock clksrc clk 200",
+            ".option klu", f".tran 10n {STOP:g}",
+            ".control", *setting,
+            "save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(ready) v(vref) v(vg) v(cal)", "run",
+            *(f"meas tran level{bit} find v(trim{bit}) at={STOP - 20e-9:g}" for bit in range(5)),
+            f"meas tran ready_level find v(ready) at={STOP - 20e-9:g}",
+            "wrdata search.dat v(vg) v(cal)",
+            ".endc", ".end"])
+        log = run_or_overflow(deck, "search" if not nudge else f"search{nudge:+g}")
+        if log is not None:
+            break
+    else:
+        raise spice.SpiceError("the search overflowed inside res_xhigh_po at the corner and 0.01 K either side")
     found = decks.values(log)
     vdd = float(os.environ["SIGNOFF_VDD"])
     missing = [name for name in [*(f"level{bit}" for bit in range(5)), "ready_level"] if name not in found]

@@ -6,6 +6,7 @@ on the start-up injector's trip at -40 C, and the injector then fights the loop.
 """
 
 import argparse
+import os
 import re
 import sys
 
@@ -56,12 +57,14 @@ def start():
     return calibration.node_set(log)
 
 
-def deck(start_set, points=POINTS):
+def deck(start_set, points=POINTS, nudge=0.0):
+    """The deck that holds each point in turn; nudge moves every point's temperature by that many kelvin."""
+    corner = float(os.environ["SIGNOFF_TEMP"])
     steps = []
     for code, celsius in points:
         steps += [f"alterparam code={code}", f"alterparam forced={forced(code):.6g}", "reset"]
-        if celsius is not None:
-            steps.append(f"option temp={celsius}")
+        if celsius is not None or nudge:
+            steps.append(f"option temp={(corner if celsius is None else celsius) + nudge:g}")
         steps += ["op",
                   "let input = v(xanalog.b) - v(xanalog.a)",
                   "let vrefc = v(xanalog.vrefc)",
@@ -98,6 +101,24 @@ def check(point):
                                f"V(B) - V(A) {input_v * 1e3:.3g} mV")
 
 
+def settled(point, start_set, asked, index):
+    """The point, or the same point solved again 0.01 K either side when it is a false one of res_xhigh_po.
+
+    From code 16's nodes Newton can land on a false point at code 31 (VREF_core 3.0 V at ss_cold), as the held
+    codes of the other benches do, and 0.01 K away it finds the settled loop.
+    """
+    for nudge in calibration.NUDGES:
+        try:
+            check(point)
+            return point
+        except spice.SpiceError:
+            log = calibration.run_or_overflow(deck(start_set, [asked], nudge), f"trim_again{index}_{nudge:g}")
+            if log is not None:
+                point = parse(log, [asked])[0]
+    check(point)
+    return point
+
+
 def figures(points):
     """The reach of codes 0 and 31 at the corner, and the mean step at three temperatures with its largest departure
     from 27 C, each where its points were run.
@@ -131,9 +152,10 @@ def main():
                         help="the step at -40, 27 and 85 C rather than the reach at the corner")
     args = parser.parse_args()
     asked = OVER_TEMPERATURE if args.over_temperature else REACH
-    points = parse(decks.run(deck(start(), asked), "trim"), asked)
-    for point in points:
-        check(point)
+    start_set = start()
+    points = parse(decks.run(deck(start_set, asked), "trim"), asked)
+    for index, point in enumerate(points):
+        points[index] = settled(point, start_set, asked[index], index)
     for name, value in figures(points).items():
         print(f"{name} = {value:.6g}")
     return 0
