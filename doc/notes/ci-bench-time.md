@@ -25,7 +25,8 @@ is given as well, which does not depend on the load.
 
 ## Before
 
-The review's CI run of e7cd87a gave, per bench over all corners and samples:
+The CI run of e7cd87a that the design review repeated (Review of the drawn-core landing, D1) gave, per bench
+over all corners and samples:
 
 | Bench | Runs | Time, s |
 |---|---|---|
@@ -94,6 +95,15 @@ step only grows back to 10 ns or so anyway. A largest step of 100 ns cut the 100
 startup_offset_p8 at tt then chose code 3 instead of 2 (the held points leave +0.74 mV at code 2 and +0.20 mV
 at code 3). On that deck a largest step of 5 or 10 ns gives code 2, and 30 or 100 ns give code 3, with KLU or
 without, so the last trial's decision needs the 10 ns step, and both transients keep it.
+
+Code 3 leaves V(B) - V(A) positive, so it was the code that a search rounding down should have found, and the
+10 ns runs were the ones that missed it. The decision there was a near-tie that the dacn mirror's lag tipped
+(doc/notes/search-rounding.md). Once the search rounded to the nearest code, a largest step of 100 ns was tried
+again at tt (d66c0de with the step changed, not kept): code_error at its three offsets, four mismatch samples and
+startup_offset_p8 chose the same codes as CI with 10 ns, and the figures moved by at most 0.01 mV. The search
+took 27% fewer points and startup_offset_p8 21% fewer, but the runs took as long as before (code_error 304 s
+against 275 s in CI, the four samples 328 s against 413 s, each on a loaded machine), because the longer steps
+need more Newton iterations. The 10 ns step stays.
 
 ### Held codes from the nearest code solved (a0b0a80)
 
@@ -185,7 +195,7 @@ of the move (0.023 mV) is code 16's point, which took the fallback on e7cd87a an
 
 ## Estimate for the whole sign-off
 
-We scale each bench's total in the review's CI run by the ratio of our runs after and before (mismatch 0.43
+We scale each bench's total in that CI run of e7cd87a by the ratio of our runs after and before (mismatch 0.43
 to 0.65, since the CI run had fewer fallbacks per sample than ours, start-up 0.8, code_error 0.56, sc_load
 0.4, tempco_offset_n8 0.5, the other tempco benches 0.9, the comparator 1):
 
@@ -201,29 +211,30 @@ to 0.65, since the CI run had fewer fallbacks per sample than ours, start-up 0.8
 | every other bench | 1,480 | 1,330 |
 | all | 12,900 | 8,600 to 9,300 |
 
-So the sum comes down by about a third and is still above the 8,000 s aimed at. At the ratio of the review's
-run (12,900 s of benches in 1,787 s of wall time on 8 cores) CI would take 20 to 22 minutes. The longest single run is the 100 us start-up, about 5 minutes. The lead's
-measured table of the next CI run replaces this estimate.
+So the sum comes down by about a third and is still above the 8,000 s aimed at. At that run's ratio
+(12,900 s of benches in 1,787 s of wall time on 8 cores) CI would take 20 to 22 minutes. The longest single run
+is the 100 us start-up, about 5 minutes. The measured table of the CI runs below replaces this estimate.
+
+## Start-up runs with an offset forced (9f8d606)
+
+The start-up runs with +8 and -8 mV forced ran the same search as the code_error runs at +7.8 and -7.8 mV and the
+tempco_offset benches at +8 and -8 mV, each from a supply ramp. They now print the code against the ideal one
+(two or three more held points of about 1.5 s) and the box coefficient of the code that they chose (the held
+sweep), so the tempco_offset benches are gone, and the rows box_tc_offset_p8 and box_tc_offset_n8 read the
+start-up runs. The code-error row keeps its three inner offsets, and its two ends are judged at +8 and -8 mV by
+the rows search_code_error_p8 and search_code_error_n8 on the start-up runs, 0.2 mV further out than before.
+That takes 12 searches (6 code_error runs and the 6 tempco_offset runs) out of every sign-off.
+`signoff sim signoff/asstrim.toml startup_offset_p8 --corner tt` took 228 s with every figure.
 
 ## Not done
 
-- The start-up runs with +8 and -8 mV forced repeat the search that code_error makes at +7.8 and -7.8 mV,
-  on the start-up deck (10 us ramp and the switched-capacitor load) in place of the search deck. One run
-  could give both figures. startup.py already holds the chosen code and its held point, and with
-  calibration.ideal_code from that code (two or three more held points of about 1.5 s each) it can print
-  code, ideal_code and code_error as well as settle_us. If the code_error row took its two end offsets from
-  the start-up benches, at +8 and -8 mV, the two code_error runs at the ends go at every corner, about 6 runs
-  of 60 to 85 s, 400 to 500 s in all. The other way round (code_error at +-7.8 mV on the start-up deck, and the
-  start-up rows at +-7.8 mV) saves about the same, because each code_error run then costs a start-up.
-  Either way it changes rows of signoff/asstrim.toml, so it is left to a decision there.
 - A clock that stops after 200 cycles (40 us, the start-up row's limit; ready comes at cycle 180) gave the same
   figures at tt for startup and startup_offset_p8 and cut the 10 us start-up from 19,331 to 17,551 points, 9%.
   It was not kept: a start-up that needed more than 200 cycles would then print no settle_us instead of its
   value, and the gain is small.
-- The held-down 100 us ramp still takes 10 ns steps (about 9,000 of its 28,000 points). ngspice has one largest
-  step for the whole transient, and the search needs 10 ns.
-- The comparator (1,290 s) was not changed. Its start point takes gmin stepping (10 s), and each of its 9 trials
+- The held-down 100 us ramp still takes 10 ns steps (about 9,000 of its 28,000 points), since ngspice has one
+  largest step for the whole transient.
+- The comparator was not changed. Its start point takes gmin stepping (4 to 10 s), and each of its 9 trials
   is an operating point and 900 ns of transient (about 4 s). KLU and `alter` in place of `alterparam` and
   `reset` saved nothing measurable.
-- The first held code of a run can still take the 6 ms fallback (about 40 s): code 28 of tempco_offset_n8 at
-  tt and code 16 of the start-up at ss_cold, seen here.
+- The first held code of a run can still take the 6 ms fallback and is then finished from its own nodes.
