@@ -222,3 +222,69 @@ their own yet.
   low resistors, 85 C and 1.62 V the rejection at 1 kHz was 44.3 dB, because M3 works at half the VSD of M1 and M2
   and the core loop cannot cancel their different output conductances (doc/notes/rejection-fast-low-supply.md).
   The same crossing now gives 48.5 dB.
+
+Review of the drawn-core landing
+--------------------------------
+
+The landing of the corners, mismatch and drawn core was read block by block and its CI repeated on a clean
+clone with an empty HOME. It found five cases, D1 to D5. Figures below are from the CI run of 2026-12-26 on
+cbc96eb, on the extracted core with the other blocks as schematics, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The benches' run times added up to about 12,900 s, 30 minutes of wall time on 8 cores, so a CI machine
+       of 2 cores would need most of the 2 hours that a landing has before the model, the flow and the planted
+       faults are added.
+     - serious
+     - Measured first (doc/notes/ci-bench-time.md, scripts/bench_times.py). Held codes and sweep points start
+       from the nodes of their nearest solved neighbour, so almost none falls back to the 6 ms transient. The
+       clock starts at reset release, the whole-circuit transients solve with KLU, the switched-capacitor bench
+       takes 10 ns steps between its edges, and the start-up runs with an offset forced give the code error and
+       the box coefficient of their own search. The sweeps no longer take in points that stopped low in the
+       transient fallback, which moves box_tc at ff_hot from 21.64 to 28.03 ppm/C. The benches now take
+       10,449 s and CI 1,398 s on 8 cores, still over the 8,000 s and 20 minutes aimed at, so the item stays
+       open.
+     - The CI wall time that .ci/run prints and the sum of bench times from the same run, both in the README;
+       ci_time on signoff/pending.
+   * - D2
+     - The search rounded down: 19 of 30 mismatch samples and 6 of 15 code-error runs chose the code below the
+       ideal one, none above.
+     - minor
+     - A half unit sits on dacp in closed loop and is taken off it through each open phase by a logic output of
+       its own (half), with a fixed unit on dacn to balance it, so each trial is decided as if its code were
+       half a step lower. A first version that put the unit on dacn moved decisions by only 0.38 code, because
+       the dacn mirror lags (doc/notes/search-rounding.md). The comparator bench holds half low, so it still
+       gives the latch's own offset.
+     - search_code_error, search_code_error_p8 and search_code_error_n8 at every corner, and the mismatch
+       bench's chosen and ideal codes with the signed error. All 30 samples and the nine runs at the inner
+       offsets chose the ideal code; with +8 mV forced the start-up runs at tt and ss_cold chose one above it
+       (balance at 3.32 and 3.21).
+   * - D3
+     - Q1 sat one pitch (6.44 um) left of the centroid of the eight Q2 units, where Q_out was.
+     - minor
+     - Q1 on the middle unit of the middle row, Q_out to its left and Q3 to its right; the drawn core passes DRC
+       in both decks and LVS with 121 devices, and the planted fault is still caught
+       (doc/notes/core-q1-centroid.md).
+     - The drawn core's own sign-off (signoff/core.toml), and box_tc and psrr_1k on the new extraction.
+   * - D4
+     - Margins that hold but are thin: the supply current, a clock 10% slow against the 40 us start-up,
+       box_tc_offset_n8 at ff_hot, and the estimate of vref_sigma from 30 samples.
+     - note
+     - No repair yet. The supply current is 67.6 uA, box_tc_offset_n8 at ff_hot 39.03 ppm/C, and vref_sigma
+       2.84 mV now that the search rounds to the nearest code.
+     - supply_current, startup, box_tc_offset_n8 and vref_sigma, each met, so no pending row carries them; the
+       datasheet will state the clock tolerance that the start-up figure assumes.
+   * - D5
+     - VREF_core is short of its value where the search begins, 33.4 mV at ss_cold.
+     - note
+     - Four recorded rounds (doc/notes/startup-ota-wake.md). Opening the bypass through the search is an option
+       still to try.
+     - startup_settled, open on signoff/pending.

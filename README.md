@@ -1,7 +1,7 @@
 # asstrim
 
 asstrim is a curvature-corrected bandgap reference for the receive side of a SKY130 transceiver, designed at
-transistor level on the sky130A kit. It gives a VREF near 1.16 V to the receiver's ADC and synthesizer bias. At
+transistor level on the sky130A kit. It gives a VREF near 1.15 V to the receiver's ADC and synthesizer bias. At
 power-up it trims its own amplifier offset, then raises ready.
 
 An op-amp-forced PTAT core on pnp_05v5 junctions at a 1:8 emitter ratio sets a current, and an output branch adds a
@@ -39,70 +39,87 @@ the sign.
 
 ## Results
 
-The circuit works at every corner with the logic co-simulated, the search finds its code within one step with
-offsets of -7.8 to +7.8 mV at every corner, and every locked transistor row is met at tt, ss_cold and ff_hot. A die
-trimmed far from code 16 now holds the box coefficient too, because the trim DAC's units follow IF. What is still
-missed is the trim step's drift at ff_hot, the start-up's settling before the search, and the 12 ppm/C stretch at
-tt. Every figure below comes from the CI run of 2026-12-25 (`bash .ci/run` on a clean clone of 1f79410, 2012 s on
-8 cores, last line SIGNOFF OPEN) on the extracted core with the other blocks as schematics. The list of what is
-still open, with the figure of each miss, is signoff/pending, and the crossings of the ranges are in
+The circuit works at every corner with the logic co-simulated, and every locked transistor row is met at tt,
+ss_cold and ff_hot. The search now rounds to the nearest code: every one of the 30 mismatch samples and of the nine
+code-error runs at -4.2, -0.6 and +3.6 mV chose its ideal code, and the spread of VREF after calibration fell from
+4.58 to 2.84 mV. What is still missed is the start-up's settling before the search, the bow and the 12 ppm/C
+stretch at tt, and the time that CI takes. Every figure below comes from the CI run of 2026-12-26 (`bash .ci/run` on
+a clean clone of cbc96eb, last line SIGNOFF OPEN) on the extracted core with the other blocks as schematics. The
+list of what is still open, with the figure of each miss, is signoff/pending, and the crossings of the ranges are in
 doc/crossings.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1606 V | 1.1588 V | 1.1522 V | met |
+| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1502 V | 1.1475 V | 1.1522 V | met |
 | Settling from the ramp's end, 10 and 100 us ramps | 40 us | 36.04 us | 36.04 us | 36.04 us | met |
-| Supply current once ready | 70 uA | 68.9 uA | | | met |
-| Box coefficient after calibration | 40 ppm/C | 13.24 | 8.97 | 21.64 | met |
-| Box coefficient, stretch | 12 ppm/C | 13.24 | | | missed (stretch) |
-| Sigma of VREF after calibration, 30 samples | 5 mV | 4.58 mV | | | met |
-| Sigma of VREF before calibration, 30 samples | | 22.5 mV | | | printed |
+| Supply current once ready | 70 uA | 67.6 uA | | | met |
+| Box coefficient after calibration | 40 ppm/C | 15.17 | 11.07 | 28.03 | met |
+| Box coefficient, stretch | 12 ppm/C | 15.17 | | | missed (stretch) |
+| Sigma of VREF after calibration, 30 samples | 5 mV | 2.84 mV | | | met |
+| Sigma of VREF before calibration, 30 samples | | 19.7 mV | | | printed |
 | Output noise at 10 kHz | 250 nV/rtHz | 45.8 | 39.2 | 57.7 | met, and the stretch of 120 |
-| Supply rejection at 1 kHz | 45 dB | 75.3 | 65.6 | 77.6 | met |
-| Core loop phase margin | 50 deg | 56.4 | 59.8 | 59.5 | met |
-| Offset trim reach | 8 mV | 9.23 | 9.04 | 9.66 | met |
-| Latch offset at the OTA input | 250 uV | -35.4 | -35.4 | -50.8 | met |
-| Latch offset, 30 samples, mean and 3 sigma | 250 uV | -49.0 to -24.0 | | | met |
+| Supply rejection at 1 kHz | 45 dB | 75.3 | 65.6 | 77.7 | met |
+| Core loop phase margin | 50 deg | 56.5 | 59.8 | 59.6 | met |
+| Offset trim reach | 8 mV | 9.23 | 9.05 | 9.65 | met |
+| Latch offset at the OTA input | 250 uV | -35.3 | -35.6 | -50.8 | met |
+| Latch offset, 30 samples, mean and 3 sigma | 250 uV | -47.4 to -25.3 | | | met |
 | Logic bench failures | 0 | 0 | | | met |
 | Verilog-A model, flow of the logic | | | | | not built |
 
-In the 30 mismatch samples the search chose the ideal code 11 times and one code below it 19 times (codes 10 to
-19), because a successive approximation rounds down. VREF after trim spans 1146.7 to 1165.2 mV. Each trial is now
-decided half a code low, so the search ends on the nearest code; this CI run predates that change, and the runs
-made since are in doc/notes/search-rounding.md.
+The 30 mismatch samples chose codes 12 to 19, each its ideal code (the code whose held operating point leaves the
+smallest V(B) - V(A)), against 19 of 30 one code below it in the run before the half unit. VREF after trim spans
+1146.2 to 1156.8 mV with a mean of 1151.6 mV.
+
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Chosen and ideal code | 15 | 16 | 17 | 19 | 16 | 19 | 17 | 15 | 17 | 19 | 16 | 18 | 15 | 19 | 15 |
+
+| Sample | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 | 25 | 26 | 27 | 28 | 29 | 30 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| Chosen and ideal code | 15 | 15 | 13 | 14 | 13 | 16 | 15 | 14 | 12 | 18 | 12 | 18 | 18 | 17 | 15 |
 
 Rows of the project's own, from the design review:
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Search code error, offsets of -7.8 to +7.8 mV | 1 code | 0 to 1 | 0 to 1 | 0 to 1 | met |
-| VG droop in an open phase | 2 mV | -0.88 | -0.86 | -0.85 | met |
-| Peak of VREF_core before the search, 10 and 100 us ramps | 50 mV | 23.6, 23.7 | -19.8, -19.8 | 30.1, 30.1 | met |
-| VREF_core from its final value where the search begins, 10 and 100 us ramps | 1 mV | -1.46, -1.48 | -35.3, -35.4 | -0.19, -0.19 | missed at tt and ss_cold |
+| Search code error at -4.2, -0.6 and +3.6 mV | 1 code | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | met |
+| Search code error at +8 and -8 mV (start-up runs) | 1 code | +1, 0 | +1, 0 | 0, 0 | met |
+| VG droop in an open phase | 2 mV | -0.87 | -0.83 | -0.85 | met |
+| Peak of VREF_core before the search, 10 and 100 us ramps | 50 mV | 24.2, 24.2 | -17.9, -17.9 | 30.2, 30.2 | met |
+| VREF_core from its final value where the search begins, 10 and 100 us ramps | 1 mV | -1.87, -1.89 | -33.4, -33.3 | -0.29, -0.29 | missed at tt and ss_cold |
 | Start-up with +8 mV forced | 40 us | 36.04 | 36.04 | 36.04 | met |
 | Start-up with -8 mV forced | 40 us | 36.04 | 36.04 | 36.04 | met |
-| Box coefficient with +8 mV forced | 40 ppm/C | 13.36 | 5.04 | 17.92 | met |
-| Box coefficient with -8 mV forced | 40 ppm/C | 31.40 | 19.68 | 38.97 | met |
-| Trim step drift over temperature | 2% | 1.31 | 1.33 | 2.14 | missed at ff_hot |
+| Box coefficient with +8 mV forced | 40 ppm/C | 6.36 | 2.45 | 17.92 | met |
+| Box coefficient with -8 mV forced | 40 ppm/C | 33.85 | 25.49 | 39.03 | met |
+| Trim step drift over temperature | 2% | 1.31 | 1.64 | 1.85 | met |
 | VREF error under the switched-capacitor load | 1.1 mV | 0.69 | 0.83 | 0.55 | met |
-| Kick left 700 ns after each sample | 0.56 mV | 0.14 | 0.17 | 0.06 | met |
+| Kick left 700 ns after each sample | 0.56 mV | 0.14 | 0.18 | 0.06 | met |
 | Buffer phase margin, C_out alone | 60 deg | 77.2 | 79.3 | 70.0 | met |
 | Buffer phase margin, 50 pF more | 60 deg | 86.3 | 86.8 | 83.3 | met |
-| V-I loop phase margin | 50 deg | 72.9 | 69.7 | 75.4 | met |
+| V-I loop phase margin | 50 deg | 73.0 | 69.8 | 75.5 | met |
 | Supply current with en low | 1 uA | | | 0.113 uA | met |
-| Bow after the best straight line (stretch) | 0.4 mV | 1.04 | | | missed (stretch) |
-| Box coefficient and bow with R3 open (printed) | | 219 ppm/C, 2.01 mV | | | printed |
+| Bow after the best straight line (stretch) | 0.4 mV | 1.22 | | | missed (stretch) |
+| Box coefficient and bow with R3 open (printed) | | 221 ppm/C, 2.07 mV | | | printed |
+
+The signed code error is 0 in 43 of the 45 runs that compare the chosen code with the ideal one, and +1 in two,
+the start-up runs with +8 mV forced at tt and ss_cold. There the balance lies at code 3.32 and 3.21 by the held
+points, so the decision at code 4 leaned 0.2 to 0.3 of a code up. The code-error row's ends moved from +-7.8 to +-8 mV, where the start-up runs with the offset
+forced now judge them. The box coefficient at ff_hot is 28.03 ppm/C, not the 21.64 of the run before: that figure
+came from sweep points that had taken the transient fallback and stopped 0.9 mV low, which the sweep now solves
+from their neighbours (doc/notes/tempco-sweep-fallback.md, doc/notes/tempco-sweep-low-points.md). The trim step
+drift at ff_hot fell from 2.14 to 1.85% with the half unit's two strings in the DAC, and the cause of that move was
+not traced.
 
 The drawn core passes on its own (`signoff run signoff/core.toml` in the same CI run: DRC, LVS, extraction, the
-core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The run took 2012 s, over the 30 minutes
-that CI aims at, against 1495 s for the run before the DAC moved onto its own mirror. The searches' transients
-(mismatch and code_error) account for most of the growth, by the file times in the two runs' bench folders, and
-its cause has not been found.
+core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The run took 1,398 s of wall time on 8
+cores, and the benches' own run times add up to 10,449 s (scripts/bench_times.py on the run's bench folders), against
+the 20 minutes and 8,000 s aimed at; the table by bench is in doc/notes/ci-bench-time.md.
 
 ## Layout
 
 The core (junctions, ratio resistors and dummies) is drawn by layout/core.py: the kit's PNP cell in a 5 by 7
-common-centroid array above one interdigitated row of 86 res_xhigh_po units, 218.0 by 74.1 um. `signoff run
+common-centroid array above one interdigitated row of 86 res_xhigh_po units, 218.0 by 74.1 um. Q1 sits on the
+middle unit, which is also the centroid of the eight Q2 units, with Q_out and Q3 on either side. `signoff run
 signoff/core.toml` checks it on its own (DRC in the kit's KLayout deck and in Magic, LVS, extraction, the planted
 layout fault), and every bench of signoff/asstrim.toml simulates its extracted netlist (Magic, capacitance only)
 in place of circuits/core.sp. The other blocks are still schematics with estimated wire loads, so signoff words
@@ -126,6 +143,7 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 | `make layout-png` | the picture of the layout in doc/core-layout.png |
 | `make crossings` | each block's shortest bench at the crossings of the ranges (signoff/crossings.toml), run once outside CI |
 | `make signoff` | `signoff run signoff/asstrim.toml`, the whole sign-off (CI also runs `signoff run signoff/core.toml`, the drawn core alone) |
+| `python3 scripts/bench_times.py build/signoff/asstrim` | the run time of each bench, point and ngspice run of the last sign-off, from its bench folders |
 
 ## Repository
 
@@ -143,14 +161,15 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 ## Limitations
 
 - The start-up clamp keeps VREF_core from overshooting, but VREF_core is still short of its value when the search
-  begins, about 35 mV at ss_cold and 1.5 mV at tt. M3 first charges C_filt through the closed bypass, and R2 and
+  begins, about 33 mV at ss_cold and 1.9 mV at tt. M3 first charges C_filt through the closed bypass, and R2 and
   Q_out then settle into it with a time constant of about 3 us. The search still finds its code within one step at
   every offset run (code_error bench), and the longer wait before ready (32 cycles) lets the filter take a settled
   VREF_core (doc/notes/startup-ota-wake.md, doc/notes/resettle-filter-capture.md).
 - The OTA carries VREF's sensitivity to its own offset with a gain of about 15. The trim DAC's units follow IF
-  through a mirror of one MF copy, so the step holds within 1.3% at tt and ss_cold, but at ff_hot the input pair's
-  gm leaves 2.7% (doc/notes/dac-gm-tracking.md). The flat step also shows the core's own slope at its typical
-  code, so the box coefficient at tt is 13.2 ppm/C, over the 12 ppm/C stretch.
+  through a mirror of one MF copy, so the step drifts 1.31, 1.64 and 1.85% over temperature at tt, ss_cold and
+  ff_hot, where the input pair's gm sets most of what is left (doc/notes/dac-gm-tracking.md). The flat step also
+  shows the core's own slope at its typical code, so the box coefficient at tt is 15.2 ppm/C at code 16, over the
+  12 ppm/C stretch.
 - The trim DAC's current is flat while the OTA's bias follows VG, so a high code held with a starved bias used to
   hold the loop in low states (VREF_core 0.78 to 0.92 V at ss_cold). The OTA limits what the DAC sources into its
   folding node and turns the excess into the dacn mirror (doc/notes/vi-second-state.md).
@@ -168,5 +187,6 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
   held-code runs start each further code and each temperature from a solved neighbour's nodes, and finish a point
   that took the transient with Newton from its own nodes (doc/notes/tempco-sweep-fallback.md).
 - res_xhigh_po lands on false operating points inside R_filt now and then; the held-code runs solve such a point
-  again 0.01 K away (doc/notes/filter-false-point.md). The trim bench has no such retry and solves without source
-  stepping, which overflowed inside res_xhigh_po at tt.
+  again 0.01 K away (doc/notes/filter-false-point.md). The trim bench does the same for a held code, and a search
+  whose first operating point overflows runs again 0.01 K away (doc/notes/trim-search-retries.md). The trim bench
+  solves without source stepping, which overflowed inside res_xhigh_po at tt.

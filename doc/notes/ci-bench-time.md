@@ -226,6 +226,39 @@ the rows search_code_error_p8 and search_code_error_n8 on the start-up runs, 0.2
 That takes 12 searches (6 code_error runs and the 6 tempco_offset runs) out of every sign-off.
 `signoff sim signoff/asstrim.toml startup_offset_p8 --corner tt` took 228 s with every figure.
 
+## Measured in CI
+
+Two CI runs of the same benches, `bash .ci/run` on clean clones of d66c0de and cbc96eb (which differs only in the
+pending list), each alone on the 8-core machine, with every figure the same in both. The first ended SIGNOFF FAIL
+only because trim_step_drift, now met, was still on the pending list. The times are from
+`python3 scripts/bench_times.py build/signoff/asstrim` on each run's bench folders; the first column is the CI run
+of e7cd87a as given above (its other benches, about 1,480 s, are not broken down there), and a dash is a bench
+that no longer exists.
+
+| Bench | e7cd87a, s | d66c0de, s | cbc96eb, s |
+|---|---|---|---|
+| mismatch | 3,150 | 2,542 | 2,587 |
+| startup | 1,910 | 1,500 | 1,444 |
+| startup_offset_p8 and _n8 | 1,840 | 1,443 | 1,639 |
+| code_error | 1,850 | 745 | 1,005 |
+| comparator | 1,290 | 1,350 | 1,642 |
+| sc_load | 760 | 333 | 401 |
+| tempco_offset_n8 | 620 | - | - |
+| tempco_offset_p8, tempco, tempco_r3_open | not given | 465 | 482 |
+| trim and trim_step | not given | 474 | 540 |
+| loop, psrr, noise, vi_loop, buffer_loop, powerdown, logic | not given | 552 | 711 |
+| all | about 12,900 | 9,403 | 10,449 |
+| CI wall time | 1,787 | 1,270 | 1,398 |
+
+So the benches take about a quarter less than before, and both measures are still over the 8,000 s and
+20 minutes aimed at. The same benches differ by up to a third from one run to the other (code_error 745 and
+1,005 s), and a run alone took about two thirds of its time in CI (the search at -7.8 mV: 57 s by hand, 75 to
+85 s in CI), so the sum depends on what runs beside each bench. Which resource the eight runs contend for was not
+measured. The whole-circuit transients are
+most of what is left: in the run of cbc96eb the 43 search transients (30 of mismatch, 9 of code_error and 4 of
+the tempco benches) and the 12 start-up transients took 5,847 s of the 10,449, and the comparator's 33 bisections
+1,642 s.
+
 ## Not done
 
 - A clock that stops after 200 cycles (40 us, the start-up row's limit; ready comes at cycle 180) gave the same

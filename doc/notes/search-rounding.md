@@ -157,3 +157,16 @@ the kept point had 1147.04 mV. A continuation from -35 to -20 C stays on the fal
 (1148.46 to 1149.16 mV) follows the sound points on either side. With VREF taken as VREF_core less the 0.015 mV
 seen at the sound points, the curve spans 1148.19 to 1150.37 mV, about 15 ppm/C. This estimate comes from a check
 deck made from the bench's own sweep deck and is not a bench figure.
+
+The sweep now solves each temperature from its nearest solved neighbour (doc/notes/tempco-sweep-fallback.md). In
+the CI run of 2026-12-26 on cbc96eb the tempco bench at tt holds code 16 and gives 15.17 ppm/C and a bow of
+1.22 mV, and every accepted point of the sweep drops the same voltage across each unit of R_filt (20 to 40 uV in
+all), as a true point must.
+
+## In CI
+
+The same CI run gives the search's codes at every corner. All 30 mismatch samples at tt chose their ideal code,
+and so did the nine code-error runs at -4.2, -0.6 and +3.6 mV at the three corners. The start-up runs with -8 mV
+forced chose the ideal code at every corner, and those with +8 mV forced chose it at ff_hot and one above it at
+tt and ss_cold, where the held points put the balance at code 3.32 and 3.21. The sigma of VREF after calibration
+is 2.84 mV, against 4.58 mV in the run before the half unit.
