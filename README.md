@@ -113,7 +113,9 @@ not traced.
 The drawn core passes on its own (`signoff run signoff/core.toml` in the same CI run: DRC, LVS, extraction, the
 core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The run took 1,398 s of wall time on 8
 cores, and the benches' own run times add up to 10,449 s (scripts/bench_times.py on the run's bench folders), against
-the 20 minutes and 8,000 s aimed at; the table by bench is in doc/notes/ci-bench-time.md.
+the 20 minutes and 8,000 s aimed at; the table by bench is in doc/notes/ci-bench-time.md. The last CI run, on a clean
+clone of 591d265 (which changes only documents and the wording of pending rows), gave the same figures and took
+1,536 s, with 11,371 s of bench time, so three runs of the same benches spread from 1,270 to 1,536 s.
 
 ## Layout
 
