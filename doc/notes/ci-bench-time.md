@@ -253,7 +253,7 @@ that no longer exists.
 A third run, on a clean clone of 591d265 (documents and the wording of pending rows only), gave the same figures
 in 1,536 s of wall time and 11,371 s of bench time.
 
-So the benches take about a quarter less than before, and both measures are still over the 8,000 s and
+So the benches take 12 to 27% less than before, and both measures are still over the 8,000 s and
 20 minutes aimed at. The same benches differ by up to a third from one run to the other (code_error 745 and
 1,005 s), and a run alone took about two thirds of its time in CI (the search at -7.8 mV: 57 s by hand, 75 to
 85 s in CI), so the sum depends on what runs beside each bench. Which resource the eight runs contend for was not
