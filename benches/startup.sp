@@ -11,9 +11,10 @@ vreset rstsrc 0 pwl(0 0 {1u+ramp_us*1u} 0 {1u+ramp_us*1u+10n} {vdd})
 rreset rstsrc rst_n 200
 ren vdd en 10k
 
-* 5 MHz calibration clock from reset release, on the same edges as a clock that ran through the ramp
-vclock clksrc 0 pulse(0 {vdd} {1u+ramp_us*1u+37n} 2n 2n 98n 200n)
-rclock clksrc clk 200
+* 5 MHz calibration clock from reset release, on the same edges as a clock that ran through the ramp: scripts/startup.py
+* feeds it to the logic as a digital source rising 38 ns after reset release, because an analog clock's edges are
+* breakpoints that took two thirds of the time points. Nothing else in the IP reads clk, which is tied down here.
+rclock clk 0 1meg
 
 xip vdd 0 clk en rst_n vref ready trim0 trim1 trim2 trim3 trim4 asstrim
 
@@ -31,13 +32,13 @@ xtrim4_load trim4 0 0 vdd vdd trim4_in sky130_fd_sc_hd__inv_1
 * KLU runs this transient a fifth to a third faster than the default Sparse 1.3. The noise bench keeps Sparse,
 * because KLU breaks .noise.
 .option klu
-* The 10 ns step also limits the held-down ramp, but longer steps (30 ns and more) moved the search's last
-* decision at +8 mV forced, from code 2 to code 3, where 5 and 10 ns agree on code 2.
-.tran 10n {61u+ramp_us*1u}
+* Largest step 30 ns, as in the search (scripts/calibration.py)
+.tran 10n {61u+ramp_us*1u} 0 30n
 
 .control
 save v(vref) v(xip.xanalog.vrefc) v(ready) v(xip.pd) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
 run
 wrdata startup.dat v(vref) v(xip.xanalog.vrefc) v(ready) v(xip.pd) i(vsupply) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4)
+wrnodev startup_end.ic
 .endc
 .end

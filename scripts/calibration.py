@@ -6,6 +6,7 @@ Both decks hold the same analog instances in the same order, so a mismatch sampl
 import os
 import re
 from collections import namedtuple
+from pathlib import Path
 
 import decks
 import spice
@@ -15,12 +16,18 @@ ANALOG = ("xanalog vdd 0 vref vg vg cmp pd cal srch half lclk rdy t0 t1 t2 t3 t4
           "asstrim_analog")
 LOAD = "xadc 0 vref 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6"
 RELEASE = 2e-6
+# The logic's clock rises this long after reset release, where the old 2 ns clock edge crossed half the supply
+FIRST_RISE = 38e-9
 STOP = 40e-6
+# Largest time step of the whole-circuit transients. With the clock digital, the steps between the logic's edges
+# are set by this alone: 30 ns gives the decisions, droops and start-up figures of 5 and 10 ns in about half the
+# time (doc/notes/ci-bench-time.md).
+MAX_STEP = 30e-9
 GUARD = 10e-9
 
 
-def top():
-    return decks.top_level(decks.folder())
+def top(clock=None):
+    return decks.top_level(decks.folder(), clock)
 
 
 def edit(text, cell, pattern, replacement, what):
@@ -66,18 +73,18 @@ def search(offset_mv=0.0, open_r3=False):
     for nudge in (0.0, *NUDGES):
         setting = [f"option temp = {corner + nudge:g}"] if nudge else []
         deck = "\n".join([
-            "* trim search at the corner", decks.header(), cells(offset_mv, open_r3), top(), ANALOG, LOAD,
+            "* trim search at the corner", decks.header(), cells(offset_mv, open_r3),
+            top(clock=(RELEASE + FIRST_RISE, STOP)), ANALOG, LOAD,
             "xctrl vdd 0 clk en rst_n cmp pd cal srch half lclk rdy t0 t1 t2 t3 t4 ctrl",
             "vsupply vdd 0 pwl(0 0 1u {vdd})",
             f"vreset rstsrc 0 pwl(0 0 {RELEASE:g} 0 {RELEASE + 10e-9:g} {{vdd}})", "rreset rstsrc rst_n 200",
-            "ren vdd en 10k",
-            f"vclock clksrc 0 pulse(0 {{vdd}} {RELEASE + 37e-9:g} 2n 2n 98n 200n)", "rclock clksrc clk 200",
-            ".option klu", f".tran 10n {STOP:g}",
+            "ren vdd en 10k", "rclock clk 0 1meg",
+            ".option klu", f".tran 10n {STOP:g} 0 {MAX_STEP:g}",
             ".control", *setting,
             "save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(ready) v(vref) v(vg) v(cal)", "run",
             *(f"meas tran level{bit} find v(trim{bit}) at={STOP - 20e-9:g}" for bit in range(5)),
             f"meas tran ready_level find v(ready) at={STOP - 20e-9:g}",
-            "wrdata search.dat v(vg) v(cal)",
+            "wrdata search.dat v(vg) v(cal)", "wrnodev search_end.ic",
             ".endc", ".end"])
         log = run_or_overflow(deck, "search" if not nudge else f"search{nudge:+g}")
         if log is not None:
@@ -85,6 +92,7 @@ def search(offset_mv=0.0, open_r3=False):
     else:
         raise spice.SpiceError("the search overflowed inside res_xhigh_po at the corner and 0.01 K either side")
     found = decks.values(log)
+    seed(decks.folder() / "search_end.ic", "", offset_mv, open_r3)
     vdd = float(os.environ["SIGNOFF_VDD"])
     missing = [name for name in [*(f"level{bit}" for bit in range(5)), "ready_level"] if name not in found]
     if missing:
@@ -118,6 +126,8 @@ Held = namedtuple("Held", "vref vrefc input_mv curve nudged nodes")
 _middle_nodes = {}
 # Every node of each code solved so far, {(offset_mv, open_r3): {code: node set}}
 _solved_nodes = {}
+# The analog nodes at the end of a whole-circuit run, {(offset_mv, open_r3): (code, node set)}
+_seeds = {}
 OPTIONS = "\n".join(line for line in NODESET.split("\n") if line.lower().startswith(".option"))
 
 
@@ -143,6 +153,11 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
         log = None
         starts = [(NODESET, nudge) for nudge in (0.0, *NUDGES)]
         solved = _solved_nodes.setdefault((offset_mv, open_r3), {})
+        if not solved and (offset_mv, open_r3) in _seeds:
+            # The first code of a run has no solved neighbour; the end of the run's own search holds the loop
+            # settled at its code, which Newton finishes in a few steps where the partial node set can take the
+            # 6 ms fallback (41 s for code 23 at tt, -4.2 mV forced)
+            starts.insert(0, (OPTIONS + "\n" + _analog_nodes(_seeds[(offset_mv, open_r3)]), 0.0))
         if solved:
             # From the partial node set some codes end in the 6 ms transient fallback, which costs half a minute
             # and stops about a millivolt short behind R_filt. Newton from the nearest code's point converges in
@@ -199,6 +214,17 @@ def _analog_nodes(node_set):
     kept = [word for word in node_set.split()[1:]
             if not re.match(r"v\((t\d|trim\d|xlogic\.|xanalog\.t\d|xanalog\.xdac\.)", word)]
     return ".nodeset " + " ".join(kept)
+
+
+def seed(path, prefix, offset_mv=0.0, open_r3=False):
+    """Keep the analog nodes that a whole-circuit run wrote with wrnodev at its end as the first start of the held
+    points, with the instance prefix of the run's analog part (such as "xip.") taken off."""
+    text = Path(path).read_text()
+    nodes = re.findall(r"(?m)^\.ic v\(([^)]+)\) = (\S+)\s*$", text)
+    analog = [(name[len(prefix):], value) for name, value in nodes if name.startswith(prefix + "xanalog.")]
+    if len(analog) < 50:
+        raise spice.SpiceError(f"{path} holds only {len(analog)} nodes of the analog part")
+    _seeds[(offset_mv, open_r3)] = ".nodeset " + " ".join(f"v({name})={value}" for name, value in analog)
 
 
 def _middle_start(offset_mv, open_r3):

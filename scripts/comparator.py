@@ -76,10 +76,13 @@ def start(code=CODE):
     Each trial's transient begins from its own operating point. From the partial node set alone 3 of 5 mismatch
     samples met a point where the kit's resistor model overflowed, and one trial began 2.7 V off. A start point
     that still overflows is solved 0.01 K away, which only seeds the node set.
+
+    The point is solved at the default reltol of 1e-3, which halves its gmin stepping (10.8 s to 5.9 s at tt), since
+    every trial solves its own operating point from it at the bench's 1e-5.
     """
     corner = float(os.environ["SIGNOFF_TEMP"])
     for nudge in (0.0, *calibration.NUDGES):
-        setting = [f"option temp = {corner + nudge:g}"] if nudge else []
+        setting = ["option reltol=1e-3"] + ([f"option temp = {corner + nudge:g}"] if nudge else [])
         log = calibration.run_or_overflow("\n".join(["* latch offset, start point", *body(code), calibration.NODESET,
                                                      ".control", *setting, "op", "print all", ".endc", ".end"]),
                                           "comparator_start")
@@ -88,54 +91,68 @@ def start(code=CODE):
     raise spice.SpiceError("the start point overflowed inside res_xhigh_po at the corner and 0.01 K either side")
 
 
-def deck(start_set, code=CODE):
-    """One run: the balance at the code, the two ends of the window, then the bisection."""
-    lines = [
-        "setplot const", "let d0 = 0", "let u = 0", "let f = 0", "let lo = 0", "let hi = 0",
-        "let low_level = 0", "let k = 0",
-        "op",
-        "let const.d0 = v(xanalog.b) - v(xanalog.a)",
-        "let vrefc = v(xanalog.vrefc)",
-        "let gapv = v(xanalog.oout) - v(vg)",
-        "echo balance $&const.d0 $&vrefc $&gapv",
-        *trial("end_low", f"-{WINDOW:g}"),
-        "let const.low_level = decision",
-        *trial("end_high", f"{WINDOW:g}"),
-        f"let const.lo = -{WINDOW:g}",
-        f"let const.hi = {WINDOW:g}",
-        "let const.k = 0",
-        f"while const.k < {HALVINGS}",
-        *trial("step", "(const.lo + const.hi)/2"),
-        "if abs(decision - const.low_level) < 0.5",
-        "let const.lo = const.u",
-        "else",
-        "let const.hi = const.u",
-        "end",
-        "let const.k = const.k + 1",
-        "end",
-    ]
+def deck(start_set, vdd, ends=(), code=CODE):
+    """One run: the balance at the code, then the bisection, or else the trials at the window's ends named in ends.
+
+    A decision above vdd/2 is taken to mean an input above the trip, which is how the design decides (+500 uV
+    gives cmp high at every corner); where the bisection then sees one side alone, main() tries that end.
+    """
+    lines = ["setplot const", "let d0 = 0", "let u = 0", "let f = 0", "let lo = 0", "let hi = 0", "let k = 0",
+             "op",
+             "let const.d0 = v(xanalog.b) - v(xanalog.a)",
+             "let vrefc = v(xanalog.vrefc)",
+             "let gapv = v(xanalog.oout) - v(vg)",
+             "echo balance $&const.d0 $&vrefc $&gapv"]
+    if ends:
+        for name in ends:
+            lines += trial(name, f"{-WINDOW if name == 'end_low' else WINDOW:g}")
+    else:
+        lines += [
+            f"let const.lo = -{WINDOW:g}",
+            f"let const.hi = {WINDOW:g}",
+            "let const.k = 0",
+            f"while const.k < {HALVINGS}",
+            *trial("step", "(const.lo + const.hi)/2"),
+            f"if decision < {vdd / 2:g}",
+            "let const.lo = const.u",
+            "else",
+            "let const.hi = const.u",
+            "end",
+            "let const.k = const.k + 1",
+            "end",
+        ]
     # Convergence aids only: Gear integration, more iterations a time point, and the closed loop's own node set.
     return "\n".join(["* latch offset from search trials", *body(code), start_set, ".control", *lines, ".endc", ".end"])
 
 
-def parse(log, vdd):
+def parse(log, vdd, names=("step",) * HALVINGS):
     """(balance (d0, VREF_core, gap), [(name, input, gap, level)] in run order); a missing or garbled line raises."""
     balance = re.findall(r"(?m)^balance (\S+) (\S+) (\S+)\s*$", log)
     if len(balance) != 1:
         raise spice.SpiceError("the run printed no balance point")
     trials = [(name, float(input_v), float(gap), float(level))
               for name, input_v, gap, level in re.findall(r"(?m)^(end_low|end_high|step) (\S+) (\S+) (\S+)\s*$", log)]
-    names = [name for name, *_ in trials]
-    if names != ["end_low", "end_high"] + ["step"] * HALVINGS:
-        raise spice.SpiceError(f"the run gave {len(trials)} of the {HALVINGS + 2} trials asked for")
+    if tuple(name for name, *_ in trials) != tuple(names):
+        raise spice.SpiceError(f"the run gave {len(trials)} of the {len(names)} trials asked for")
     for name, _, _, level in trials:
         if min(abs(level), abs(level - vdd)) > 0.2 * vdd:
             raise spice.SpiceError(f"cmp sat at {level:.3g} V after a strobe ({name}), neither low nor high")
     return tuple(float(word) for word in balance[0]), trials
 
 
+def unseen_ends(trials, vdd):
+    """The window's ends on whose side the bisection saw no decision, so that the trip may lie beyond them."""
+    ends = []
+    if all(level > vdd / 2 for name, _, _, level in trials if name == "step"):
+        ends.append("end_low")
+    if all(level < vdd / 2 for name, _, _, level in trials if name == "step"):
+        ends.append("end_high")
+    return ends
+
+
 def offset(balance, trials, vdd):
-    """The trial input at which the decision flips, in volts."""
+    """The trial input at which the decision flips, in volts: between the highest input decided low and the lowest
+    decided high. Each side must have a decision of its own, from the bisection or from a trial at that end."""
     _, vrefc, gap = balance
     if not VREF_RANGE[0] < vrefc < VREF_RANGE[1] or abs(gap) > MAX_GAP:
         raise spice.SpiceError(f"the balance point is not the settled loop: VREF_core {vrefc:.4g} V, "
@@ -143,23 +160,29 @@ def offset(balance, trials, vdd):
     for name, input_v, gap, _ in trials:
         if abs(gap) > MAX_GAP:
             raise spice.SpiceError(f"the loop had not settled before a trial ({name}): oout - VG {gap * 1e3:.3g} mV")
-    low = trials[0][3] > vdd / 2
-    high = trials[1][3] > vdd / 2
-    if low == high:
-        raise spice.SpiceError(f"the decision is the same at both ends of the window (+-{WINDOW * 1e6:g} uV), "
-                               "so the trip lies outside it")
-    below, above = trials[0][1], trials[1][1]
-    for _, input_v, _, level in trials[2:]:
-        if (level > vdd / 2) == low:
-            below = input_v
-        else:
-            above = input_v
+    for name, _, _, level in trials:
+        if name in ("end_low", "end_high") and (level > vdd / 2) != (name == "end_high"):
+            raise spice.SpiceError(f"the decision at the {name.split('_')[1]} end of the window (+-{WINDOW * 1e6:g} uV) "
+                                   "is the other side's, so the trip lies outside it or the latch is the wrong way round")
+    lows = [input_v for _, input_v, _, level in trials if level < vdd / 2]
+    highs = [input_v for _, input_v, _, level in trials if level > vdd / 2]
+    if not lows or not highs:
+        raise spice.SpiceError("the trials hold no decision on one side of the trip")
+    below, above = max(lows), min(highs)
+    if below > above:
+        raise spice.SpiceError(f"a decision low at {below * 1e6:.4g} uV lies above one high at {above * 1e6:.4g} uV")
     return (below + above) / 2
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    balance, trials = parse(decks.run(deck(start()), "comparator"), vdd)
+    start_set = start()
+    balance, trials = parse(decks.run(deck(start_set, vdd), "comparator"), vdd)
+    # The window's ends are tried only where the bisection saw one side alone
+    ends = unseen_ends(trials, vdd)
+    if ends:
+        _, end_trials = parse(decks.run(deck(start_set, vdd, ends), "comparator_ends"), vdd, ends)
+        trials = end_trials + trials
     print(f"offset_uv = {offset(balance, trials, vdd) * 1e6:.6g}")
     return 0
 

@@ -54,8 +54,10 @@ def run(deck, folder, name="run", spiceinit=True):
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=env, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    # d_cosim's own messages where the logic and the analog fell out of step are errors as well
     bad = [line for line in log.split("\n")
-           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small", line)]
+           if re.match(r"\s*(Error|ERROR|Fatal)\b|.*simulation\(s\) aborted|.*Timestep too small"
+                       r"|.*XSPICE time is behind vtime|.*simulated event is in the past|.*impossible delay", line)]
     if done.returncode or bad:
         raise SpiceError(f"ngspice failed in {path}: {(bad or ['exit code %d' % done.returncode])[0]}")
     return log

@@ -18,6 +18,8 @@ import tempco
 import waveform
 
 BAND = 0.005
+# The transient ends 60 us after reset release (benches/startup.sp); the clock's edges are written to 1 us past it
+RUN = 61e-6
 WINDOW = 10e-6
 CLOCK = 200e-9
 RTL = decks.ROOT / "rtl" / "asstrim_ctrl.sv"
@@ -49,13 +51,17 @@ def transient(offset_mv, ramp_us):
             continue
         lines.append(line)
     body = "\n".join(lines)
+    release = 1e-6 + ramp_us * 1e-6
     if "wrdata startup.dat" not in body:
         raise spice.SpiceError("benches/startup.sp writes no startup.dat")
     body = re.sub(r"(?m)^save .*$", "save " + " ".join(SAVED), body)
     body = re.sub(r"(?m)^wrdata startup.dat .*$", "wrdata startup.dat " + " ".join(SAVED), body)
     deck = "\n".join(["* whole-circuit start-up", decks.header(), calibration.cells(offset_mv, False),
-                      decks.top_level(decks.folder()), f".param ramp_us={ramp_us:g}", body, ".end"])
+                      decks.top_level(decks.folder(), clock=(release + calibration.FIRST_RISE, release + RUN)),
+                      f".param ramp_us={ramp_us:g}", body, ".end"])
     decks.run(deck, "startup")
+    # The end of the run, at the chosen code and ready, starts the held points
+    calibration.seed(decks.folder() / "startup_end.ic", "xip.", offset_mv)
     columns = spice.read_table(decks.folder() / "startup.dat")
     if len(columns) != 2 * len(SAVED):
         raise spice.SpiceError(f"startup.dat holds {len(columns)} columns, not {2 * len(SAVED)}")

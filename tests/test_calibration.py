@@ -55,3 +55,23 @@ def test_analog_nodes_leave_out_what_follows_the_code():
     kept = calibration._analog_nodes(nodes).split()
     assert kept == [".nodeset", "v(vref)=1.154", "v(xanalog.vrefc)=1.155", "v(xanalog.xfilter.rf14)=1.154",
                     "v(vg)=0.521", "v(xanalog.dacp)=0.525"]
+
+
+def test_seed_keeps_the_analog_nodes_without_the_prefix(tmp_path):
+    lines = ["* Intermediate Transient Solution", ".ic v(xip.pd) = 0", ".ic v(vref) = 1.15033",
+             *(f".ic v(xip.xanalog.n{index}) = 0.{index:03d}" for index in range(60)),
+             ".ic v(xip.xanalog.t0) = 1.8"]
+    (tmp_path / "end.ic").write_text("\n".join(lines) + "\n")
+    calibration.seed(tmp_path / "end.ic", "xip.", 8.0)
+    nodes = calibration._seeds[(8.0, False)].split()
+    assert nodes[0] == ".nodeset"
+    assert "v(xanalog.n7)=0.007" in nodes
+    assert not any("pd" in word or "vref" in word for word in nodes)
+    # the trim lines follow the code and are left out where the seed is used
+    assert "v(xanalog.t0)" not in calibration._analog_nodes(calibration._seeds[(8.0, False)])
+
+
+def test_seed_with_few_analog_nodes_fails(tmp_path):
+    (tmp_path / "end.ic").write_text(".ic v(xanalog.a) = 1\n")
+    with pytest.raises(calibration.spice.SpiceError):
+        calibration.seed(tmp_path / "end.ic", "")
