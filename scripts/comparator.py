@@ -94,8 +94,9 @@ def start(code=CODE):
 def deck(start_set, vdd, ends=(), code=CODE):
     """One run: the balance at the code, then the bisection, or else the trials at the window's ends named in ends.
 
-    A decision above vdd/2 is taken to mean an input above the trip, which is how the design decides (+500 uV
-    gives cmp high at every corner); where the bisection then sees one side alone, main() tries that end.
+    A decision above vdd/2 is taken to mean an input above the trip, which is how the design decides (+500 uV gave
+    cmp high at tt); where the bisection then sees one side alone, main() tries that end, and a latch the other way
+    round fails there.
     """
     lines = ["setplot const", "let d0 = 0", "let u = 0", "let f = 0", "let lo = 0", "let hi = 0", "let k = 0",
              "op",

@@ -262,15 +262,85 @@ most of what is left: in the run of cbc96eb the 43 search transients (30 of mism
 the tempco benches) and the 12 start-up transients took 5,847 s of the 10,449, and the comparator's 33 bisections
 1,642 s.
 
+## Digital clock, a time point on each rising edge, and a 30 ns largest step (5f59c17)
+
+`rusage all` on the search deck of code_error at tt, -0.6 mV (b5db63f, `ngspice -b` by hand on the deck that
+`signoff sim` wrote), showed where a search goes: 2,946 equations, 8,202 accepted time points, 25,376 Newton
+iterations, 73.0 s, of which 52.2 s loading the matrix. Three iterations a point is about the least ngspice takes,
+so the time follows the points, and two thirds of the points sat on the clock: a pulse source's four corners a
+cycle are breakpoints, and after each ngspice cuts its step to a tenth and grows it back. Nothing in the IP reads
+clk but the logic's input slicer, so the search and start-up decks now feed the logic a digital clock (a d_source,
+rising 38 ns after reset release, where the old edge crossed half the supply, and every 200 ns after), and tie the
+clk pin down. circuits/ctrl.sp is unchanged; scripts/decks.py swaps the slicer in the decks that it builds.
+
+The same deck, by hand, alone on the machine unless the row says otherwise:
+
+| Search at tt, -0.6 mV | points | iterations | time, s | code | droop_mv |
+|---|---|---|---|---|---|
+| analog clock, 10 ns (as before) | 8,202 | 25,376 | 73.0 | 17 | -0.8754 |
+| digital clock, 10 ns | 4,942 | 15,687 | 64.3 | 17 | -0.8776 |
+| digital clock, 5 ns (three runs at once) | 8,838 | | 81.5 | 17 | |
+| digital clock, 30 ns (three runs at once) | 2,386 | 10,598 | 30.0 | 17 | -0.8778 |
+| digital clock, 100 ns (two runs at once) | 1,617 | 9,783 | 37.1 | 17 | -0.8923 |
+| digital clock paced on rising edges, 30 ns | 2,925 | 11,547 | 32.3 | 17 | -0.8774 |
+| digital clock paced on both edges, 30 ns | 3,334 | 12,428 | 41.0 | 17 | |
+
+With the digital clock at 10 ns the points fell by 40% but the time by 12%, as the time per iteration rose from 2.0
+to 2.9 ms; with the 30 ns step it halved. At 5, 10 and 30 ns the latch's input just before each of the five strobes
+(-491, +1,224, +1,221, +1,167 and -425 mV, the OTA running open) agreed within 0.6 mV, and lclk's edges within 0.1 ns.
+VG away from the logic's edges agreed within 0.6 mV between 10 and 30 ns (0.08 mV rms). At 100 ns the droop moved by
+15 uV, so 30 ns was taken.
+
+With the digital clock alone, d_cosim printed "Error: time reversal ... in Icarus Shim VPI" three times in the 30 ns
+search (at 2.238 and 25.238 us, both clock edges where the logic's outputs change) and eighteen times at 100 ns,
+with "XSPICE time is behind vtime". By d_cosim's source, it runs the logic once an analog step has converged; an
+output on a clock edge inside a longer step makes it cut the step back to the edge, after the logic has already
+moved on. A breakpoint on each rising edge (a sawtooth source inside the swapped slicer, whose only use is its
+corner) lands a time point there, and no such message came in any run since. scripts/spice.py now fails a run on
+d_cosim's messages of this kind as well as on ngspice's errors.
+
+Figures of 5f59c17, each `signoff sim signoff/asstrim.toml BENCH --corner C`, against the CI run of cbc96eb:
+
+| Bench, corner | 5f59c17 | cbc96eb |
+|---|---|---|
+| code_error tt, -4.2, -0.6, +3.6 mV: code/ideal | 23/23, 17/17, 10/10 | the same |
+| code_error ss_cold | 23/23, 17/17, 10/10 | the same |
+| code_error ff_hot | 23/23, 17/17, 11/11 | the same |
+| startup tt, 10 and 100 us: vrefc_peak_mv | 24.177, 24.172 | 24.2 |
+| vrefc_error_mv | -1.8918, -1.8707 | -1.87, -1.89 |
+| settle_us, vref_v, idd_ua | 36.039, 1.1502, 67.557 | 36.04, 1.1502, 67.56 |
+| startup ss_cold: vrefc_peak_mv, vrefc_error_mv | -17.936, -17.953; -33.318, -33.237 | -17.9; -33.4, -33.3 |
+| startup_offset_p8 tt: code/ideal, box_ppm, vrefc_peak_mv | 4/3, 6.3636, 60.932 | 4/3, 6.36, 60.9 |
+| startup_offset_n8 ff_hot: code/ideal, box_ppm | 28/28, 39.031 | 28/28, 39.03 |
+| tempco ff_hot: code, box_ppm | 16, 28.025 | 16, 28.03 |
+| comparator tt, ff_hot: offset_uv | -35.25, -50.75 | -35.25, -50.75 |
+
+### The first held code from the run's own end (5f59c17)
+
+The first held code of a run has no solved neighbour, and from the partial node set it could take the 6 ms
+fallback: code 23 of code_error at tt, -4.2 mV, took 41.4 s of its 96 s. The search and start-up transients now end
+with `wrnodev`, and the first held code of the run starts from those analog nodes (the loop settled at the chosen
+code), less the nodes that follow the code. Code 23 then took 1.5 s, and in every run above each held point took 1.4
+to 2.4 s.
+
+### Comparator (5f59c17)
+
+The bisection no longer spends two trials at the window's ends (+-500 uV) to learn which way the latch decides. A
+decision above half the supply is taken as an input above the trip, as the design decided in the runs at tt and
+ff_hot, and the bracket is the highest input decided low and the lowest decided high. Only where every step fell on one side are
+the ends tried, in a second run, and a trip beyond them or a latch the other way round fails the bench. That is 7
+trials in place of 9 with the same 7.8 uV bracket. The start point, which only seeds every trial's own operating
+point at the bench's reltol of 1e-5, is solved at 1e-3, which halved its gmin stepping (10.8 s to 5.9 s by hand at
+tt). The trials and the bracket at tt are as before (balance -19.5397 uV, offset -35.25 uV).
+
 ## Not done
 
 - A clock that stops after 200 cycles (40 us, the start-up row's limit; ready comes at cycle 180) gave the same
   figures at tt for startup and startup_offset_p8 and cut the 10 us start-up from 19,331 to 17,551 points, 9%.
   It was not kept: a start-up that needed more than 200 cycles would then print no settle_us instead of its
   value, and the gain is small.
-- The held-down 100 us ramp still takes 10 ns steps (about 9,000 of its 28,000 points), since ngspice has one
-  largest step for the whole transient.
-- The comparator was not changed. Its start point takes gmin stepping (4 to 10 s), and each of its 9 trials
-  is an operating point and 900 ns of transient (about 4 s). KLU and `alter` in place of `alterparam` and
-  `reset` saved nothing measurable.
-- The first held code of a run can still take the 6 ms fallback and is then finished from its own nodes.
+- The comparator's trials keep reltol 1e-5. At 1e-4 the run at tt took 33 s in place of 53 s with the same
+  decisions, but the trial inputs that make the bracket moved by up to 1.5 uV, so it was not taken. KLU and
+  `alter` in place of `alterparam` and `reset` saved nothing measurable earlier.
+- The start-up transients still carry the switched-capacitor load's edges (eight breakpoints a microsecond), which
+  are the load the rows name.
