@@ -249,11 +249,12 @@ cbc96eb, on the extracted core with the other blocks as schematics, unless a row
        clock starts at reset release, the whole-circuit transients solve with KLU, the switched-capacitor bench
        takes 10 ns steps between its edges, and the start-up runs with an offset forced give the code error and
        the box coefficient of their own search. The sweeps no longer take in points that stopped low in the
-       transient fallback, which moves box_tc at ff_hot from 21.64 to 28.03 ppm/C. The benches now take
-       10,449 s and CI 1,398 s on 8 cores, still over the 8,000 s and 20 minutes aimed at, so the item stays
-       open.
-     - The CI wall time that .ci/run prints and the sum of bench times from the same run, both in the README;
-       ci_time on signoff/pending.
+       transient fallback, which moves box_tc at ff_hot from 21.64 to 28.03 ppm/C. The search and start-up
+       runs then fed the logic a digital clock with a time point on each rising edge and took a 30 ns largest
+       step, the first held code of a run starts from the run's own last point, and the comparator's bisection
+       skips the window's ends unless it needs them. The run of c90da36 took 7,534 s of bench time and 1,079 s
+       of CI wall time on 8 cores, with every figure as before.
+     - The CI wall time that .ci/run prints and the sum of bench times from the same run, both in the README.
    * - D2
      - The search rounded down: 19 of 30 mismatch samples and 6 of 15 code-error runs chose the code below the
        ideal one, none above.

@@ -42,9 +42,9 @@ the sign.
 The circuit works at every corner with the logic co-simulated, and every locked transistor row is met at tt,
 ss_cold and ff_hot. The search now rounds to the nearest code: every one of the 30 mismatch samples and of the nine
 code-error runs at -4.2, -0.6 and +3.6 mV chose its ideal code, and the spread of VREF after calibration fell from
-4.58 to 2.84 mV. What is still missed is the start-up's settling before the search, the bow and the 12 ppm/C
-stretch at tt, and the time that CI takes. Every figure below comes from the CI run of 2026-12-26 (`bash .ci/run` on
-a clean clone of cbc96eb, last line SIGNOFF OPEN) on the extracted core with the other blocks as schematics. The
+4.58 to 2.84 mV. What is still missed is the start-up's settling before the search, and the bow and the 12 ppm/C
+stretch at tt. Every figure below comes from the CI run of 2026-12-26 (`bash .ci/run` on a clean clone of c90da36,
+last line SIGNOFF OPEN) on the extracted core with the other blocks as schematics. The
 list of what is still open, with the figure of each miss, is signoff/pending, and the crossings of the ranges are in
 doc/crossings.md.
 
@@ -111,11 +111,10 @@ drift at ff_hot fell from 2.14 to 1.85% with the half unit's two strings in the 
 not traced.
 
 The drawn core passes on its own (`signoff run signoff/core.toml` in the same CI run: DRC, LVS, extraction, the
-core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The run took 1,398 s of wall time on 8
-cores, and the benches' own run times add up to 10,449 s (scripts/bench_times.py on the run's bench folders), against
-the 20 minutes and 8,000 s aimed at; the table by bench is in doc/notes/ci-bench-time.md. The last CI run, on a clean
-clone of 591d265 (which changes only documents and the wording of pending rows), gave the same figures and took
-1,536 s, with 11,371 s of bench time, so three runs of the same benches spread from 1,270 to 1,536 s.
+core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The CI run of c90da36 took 1,079 s of wall time
+on 8 cores, and the benches' own run times add up to 7,534 s (scripts/bench_times.py on the run's bench folders),
+inside the 20 minutes and 8,000 s aimed at. Every figure is that of the run before it, on cbc96eb, which took
+1,398 s and 10,449 s. The table by bench and what cut it are in doc/notes/ci-bench-time.md.
 
 ## Layout
 
@@ -188,6 +187,11 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
   from the true point, so benches check VREF and the filter node and give no figure from a false point. The
   held-code runs start each further code and each temperature from a solved neighbour's nodes, and finish a point
   that took the transient with Newton from its own nodes (doc/notes/tempco-sweep-fallback.md).
+- In the search and start-up runs the logic's clock is a digital source (5 MHz from reset release), not a pulse on
+  the clk pin through a source resistance. The clk pin feeds nothing but the co-simulated logic's input slicer, and
+  a pulse source's edges took two thirds of the time points. The logic's outputs still reach the analog blocks
+  through the kit's inverters with their own edges, and the power-down bench keeps the clock on the pin
+  (doc/notes/ci-bench-time.md).
 - res_xhigh_po lands on false operating points inside R_filt now and then; the held-code runs solve such a point
   again 0.01 K away (doc/notes/filter-false-point.md). The trim bench does the same for a held code, and a search
   whose first operating point overflows runs again 0.01 K away (doc/notes/trim-search-retries.md). The trim bench

@@ -235,30 +235,38 @@ only because trim_step_drift, now met, was still on the pending list. The times 
 of e7cd87a as given above (its other benches, about 1,480 s, are not broken down there), and a dash is a bench
 that no longer exists.
 
-| Bench | e7cd87a, s | d66c0de, s | cbc96eb, s |
-|---|---|---|---|
-| mismatch | 3,150 | 2,542 | 2,587 |
-| startup | 1,910 | 1,500 | 1,444 |
-| startup_offset_p8 and _n8 | 1,840 | 1,443 | 1,639 |
-| code_error | 1,850 | 745 | 1,005 |
-| comparator | 1,290 | 1,350 | 1,642 |
-| sc_load | 760 | 333 | 401 |
-| tempco_offset_n8 | 620 | - | - |
-| tempco_offset_p8, tempco, tempco_r3_open | not given | 465 | 482 |
-| trim and trim_step | not given | 474 | 540 |
-| loop, psrr, noise, vi_loop, buffer_loop, powerdown, logic | not given | 552 | 711 |
-| all | about 12,900 | 9,403 | 10,449 |
-| CI wall time | 1,787 | 1,270 | 1,398 |
+| Bench | e7cd87a, s | d66c0de, s | cbc96eb, s | c90da36, s |
+|---|---|---|---|---|
+| mismatch | 3,150 | 2,542 | 2,587 | 1,173 |
+| startup | 1,910 | 1,500 | 1,444 | 974 |
+| startup_offset_p8 and _n8 | 1,840 | 1,443 | 1,639 | 1,158 |
+| code_error | 1,850 | 745 | 1,005 | 383 |
+| comparator | 1,290 | 1,350 | 1,642 | 1,686 |
+| sc_load | 760 | 333 | 401 | 455 |
+| tempco_offset_n8 | 620 | - | - | - |
+| tempco_offset_p8, tempco, tempco_r3_open | not given | 465 | 482 | 305 |
+| trim and trim_step | not given | 474 | 540 | 618 |
+| loop, psrr, noise, vi_loop, buffer_loop, powerdown, logic | not given | 552 | 711 | 782 |
+| all | about 12,900 | 9,403 | 10,449 | 7,534 |
+| CI wall time | 1,787 | 1,270 | 1,398 | 1,079 |
 
 A third run, on a clean clone of 591d265 (documents and the wording of pending rows only), gave the same figures
 in 1,536 s of wall time and 11,371 s of bench time.
 
-So the benches take 12 to 27% less than before, and both measures are still over the 8,000 s and
-20 minutes aimed at. The same benches differ by up to a third from one run to the other (code_error 745 and
+The run of c90da36 (the digital clock, the seeded first held code and the comparator's bisection of 5f59c17, and
+this note) ended as before, SIGNOFF PASS on the core and SIGNOFF OPEN on the whole with only pending items failing,
+and every row's figure is that of the cbc96eb run to its printed digits. The 30 mismatch samples chose the same
+codes, each the ideal one, and the 15 code-error and offset start-up runs the same codes as before. It took
+1,079 s of wall time and 7,534 s of bench time, both inside the 20 minutes and 8,000 s aimed at, the latter by 6%.
+The comparator is now the largest bench: its 33 runs spent 1,359 s in 231 trials, 5.9 s a trial where a trial took
+4.5 s by hand, and 294 s in their start points.
+
+Before 5f59c17 the benches took 12 to 27% less than in the review's run, and both measures were still over the
+8,000 s and 20 minutes aimed at. The same benches differ by up to a third from one run to the other (code_error 745 and
 1,005 s), and a run alone took about two thirds of its time in CI (the search at -7.8 mV: 57 s by hand, 75 to
 85 s in CI), so the sum depends on what runs beside each bench. Which resource the eight runs contend for was not
-measured. The whole-circuit transients are
-most of what is left: in the run of cbc96eb the 43 search transients (30 of mismatch, 9 of code_error and 4 of
+measured. The whole-circuit transients were
+most of what was left: in the run of cbc96eb the 43 search transients (30 of mismatch, 9 of code_error and 4 of
 the tempco benches) and the 12 start-up transients took 5,847 s of the 10,449, and the comparator's 33 bisections
 1,642 s.
 
@@ -344,3 +352,12 @@ tt). The trials and the bracket at tt are as before (balance -19.5397 uV, offset
   `alter` in place of `alterparam` and `reset` saved nothing measurable earlier.
 - The start-up transients still carry the switched-capacitor load's edges (eight breakpoints a microsecond), which
   are the load the rows name.
+- At ss_cold the operating point of the small-signal benches fails every method from the partial node set and takes
+  the 6 ms transient fallback, in each analysis that solves one: in the run of c90da36 loop took 244 s at ss_cold
+  against 3 s at tt, psrr 181 s, noise 146 s, vi_loop 52 s, and trim and trim_step 234 and 218 s with their start
+  points (82 and 60 s), about 900 s of the 7,534. The fallback also ends 1.9 mV low on VREF (1.14639 V against
+  1.14827 V from the loop bench's node set with every node of the ss_cold solution added). Setting the six inverted
+  control lines (pd_b, cal_b and the like) to the supply in benches/operating_point.sp let the loop bench converge
+  at ss_cold (26 s) with the same phase margin, but psrr, noise, vi_loop and trim still fell back, and at tt the
+  loop bench then needed gmin stepping (3 s to 30 s), so it was not kept. A node set taken from the tt solution did
+  not converge at ss_cold either.
