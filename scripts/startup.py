@@ -19,7 +19,13 @@ import waveform
 
 BAND = 0.005
 # The transient ends 60 us after reset release (benches/startup.sp); the clock's edges are written to 1 us past it
-RUN = 61e-6
+RUN = 60e-6
+# The enable pulse: en low for 150 ns from this long after reset release, half a clock period from an edge, with
+# ready high since about 36 us; the run then goes on long enough for a second calibration and its window
+PULSE_AT = 40.1e-6
+PULSE = 150e-9
+EDGE = 2e-9
+AFTER_PULSE = 50e-6
 WINDOW = 10e-6
 CLOCK = 200e-9
 RTL = decks.ROOT / "rtl" / "asstrim_ctrl.sv"
@@ -36,8 +42,9 @@ def settle_cycles(source=None):
     return int(match[1]) + 2
 
 
-def transient(offset_mv, ramp_us):
-    """Columns of the start-up run, in the order of SAVED, after its time."""
+def transient(offset_mv, ramp_us, pulse=False):
+    """Columns of the start-up run, in the order of SAVED, after its time. With pulse, en is driven low for 150 ns
+    at PULSE_AT after reset release through the reset's own source resistance, and the run goes on past it."""
     lines = []
     for line in decks.bench_file("startup.sp").split("\n")[1:]:
         local = re.match(r"\s*\.include\s+([^/\s]+)\s*$", line, re.I)
@@ -56,8 +63,20 @@ def transient(offset_mv, ramp_us):
         raise spice.SpiceError("benches/startup.sp writes no startup.dat")
     body = re.sub(r"(?m)^save .*$", "save " + " ".join(SAVED), body)
     body = re.sub(r"(?m)^wrdata startup.dat .*$", "wrdata startup.dat " + " ".join(SAVED), body)
+    stop = release + RUN
+    if pulse:
+        fall = release + PULSE_AT
+        stop = fall + PULSE + AFTER_PULSE
+        source = (f"ven ensrc 0 pwl(0 {{vdd}} {fall:.12g} {{vdd}} {fall + EDGE:.12g} 0 {fall + PULSE:.12g} 0 "
+                  f"{fall + PULSE + EDGE:.12g} {{vdd}})\nren ensrc en 200")
+        body, found = re.subn(r"(?m)^ren vdd en 10k$", source, body)
+        if found != 1:
+            raise spice.SpiceError("benches/startup.sp has no pull-up on en to drive a pulse through")
+        body, found = re.subn(r"(?m)^\.tran (\S+) \S+ 0 (\S+)$", rf".tran \1 {stop:.12g} 0 \2", body)
+        if found != 1:
+            raise spice.SpiceError("benches/startup.sp has no .tran line of the expected form to lengthen")
     deck = "\n".join(["* whole-circuit start-up", decks.header(), calibration.cells(offset_mv, False),
-                      decks.top_level(decks.folder(), clock=(release + calibration.FIRST_RISE, release + RUN)),
+                      decks.top_level(decks.folder(), clock=(release + calibration.FIRST_RISE, stop + 1e-6)),
                       f".param ramp_us={ramp_us:g}", body, ".end"])
     decks.run(deck, "startup")
     # The end of the run, at the chosen code and ready, starts the held points
@@ -100,19 +119,61 @@ def figures(times, waves, vdd, ramp_end, cycles, final, start):
     return found
 
 
+def restart(times, waves, vdd, fall, final):
+    """Figures of the restart after the enable pulse that begins at fall. final is (VREF, VREF_core) at the code
+    chosen again."""
+    vref, _, ready, pd = waves[:4]
+    rise = fall + PULSE
+    if waveform.value_at(times, ready, fall) < vdd / 2:
+        raise waveform.WaveformError("ready was not high when en fell")
+    dropped = waveform.first_fall(times, ready, vdd / 2, fall)
+    downed = waveform.first_rise(times, pd, vdd / 2, fall)
+    if dropped is None or downed is None or downed > PULSE + EDGE:
+        raise waveform.WaveformError("the pulse on en did not power the IP down (pd high and ready low)")
+    found = {"code_after": sum(1 << bit for bit, level in enumerate(waves[5:]) if level[-1] > vdd / 2),
+             "vref_after_v": vref[-1], "ready_fall_ns": dropped * 1e9, "pd_rise_ns": downed * 1e9}
+    raised = waveform.first_rise(times, ready, vdd / 2, rise)
+    banded = waveform.settle_time(times, vref, final[0], BAND, rise)
+    if raised is not None:
+        found["ready_after_us"] = raised * 1e6
+    if raised is not None and banded is not None:
+        found["restart_us"] = max(raised, banded) * 1e6
+    return found
+
+
+def until(times, waves, end):
+    """The run cut at end."""
+    kept = [index for index, time in enumerate(times) if time <= end]
+    return [times[index] for index in kept], [[wave[index] for index in kept] for wave in waves]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--offset-mv", type=float, default=0.0, help="an OTA offset forced at its + input")
     parser.add_argument("--calibration", action="store_true",
                         help="also the code against the ideal one, and the box coefficient at the chosen code")
+    parser.add_argument("--enable-pulse", action="store_true",
+                        help="a 150 ns low pulse on en once ready is high, and the figures of the restart alone")
     args = parser.parse_args()
     vdd = float(os.environ["SIGNOFF_VDD"])
     ramp_us = float(os.environ["SIGNOFF_RAMP_US"])
-    times, waves = transient(args.offset_mv, ramp_us)
+    release = 1e-6 + ramp_us * 1e-6
+    times, waves = transient(args.offset_mv, ramp_us, args.enable_pulse)
     code = sum(1 << bit for bit, level in enumerate(waves[5:]) if level[-1] > vdd / 2)
+
+    # The restart alone: the first start-up is the startup bench's
+    if args.enable_pulse:
+        fall = release + PULSE_AT
+        _, before = until(times, waves, fall)
+        found = {"code_before": sum(1 << bit for bit, level in enumerate(before[5:]) if level[-1] > vdd / 2),
+                 **restart(times, waves, vdd, fall, operating_point(code, args.offset_mv))}
+        for name, value in found.items():
+            print(f"{name} = {value:.6g}")
+        return 0
+
     final = operating_point(code, args.offset_mv)
     start = final if code == 16 else operating_point(16, args.offset_mv)
-    found = figures(times, waves, vdd, 1e-6 + ramp_us * 1e-6, settle_cycles(), final, start)
+    found = figures(times, waves, vdd, release, settle_cycles(), final, start)
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

@@ -59,3 +59,48 @@ def test_a_start_up_that_never_leaves_reset_fails():
     times, waves = start_up(pd_falls=False)
     with pytest.raises(waveform.WaveformError):
         startup.figures(times, waves, 1.8, 11e-6, 33, (1.15, 1.15), (1.15, 1.15))
+
+
+def pulsed(powers_down=True, ready_before=True):
+    """Ready high until en falls at 60 us, low through the 150 ns pulse, then high again 36 us after en's rise, with
+    VREF dipping 20 mV in the restart and back within 0.5% 12 us after en's rise."""
+    times = np.linspace(0, 110e-6, 110001)
+    fall, rise = 60e-6, 60.15e-6
+    ready = np.where(((times < fall + 2e-9) & ready_before) | (times > rise + 36e-6), 1.8, 0.0)
+    pd = np.where((times > fall + 3e-9) & (times < rise + 0.4e-6) & powers_down, 1.8, 0.0)
+    vref = np.where(times < rise, 1.15, 1.15 - 0.02 * np.exp(-(times - rise) / (12e-6 / np.log(0.02 / 0.00575))))
+    trims = [np.full_like(times, 1.8 if bit in (0, 4) else 0.0) for bit in range(5)]
+    return times, [vref, vref, ready, pd, np.full_like(times, -60e-6), *trims], fall
+
+
+def test_restart_of_a_known_pulse():
+    times, waves, fall = pulsed()
+    found = startup.restart(list(times), [list(wave) for wave in waves], 1.8, fall, (1.15, 1.15))
+    assert found["code_after"] == 17
+    assert found["pd_rise_ns"] == pytest.approx(3, abs=1.5)
+    assert found["ready_fall_ns"] == pytest.approx(2, abs=1.5)
+    assert found["ready_after_us"] == pytest.approx(36, abs=0.01)
+    assert found["restart_us"] == pytest.approx(36, abs=0.01)
+
+
+def test_restart_takes_the_later_of_ready_and_the_band():
+    times, waves, fall = pulsed()
+    # a 50 mV dip that recovers with 20 us comes within 0.5% 43.3 us after en's rise, after ready
+    rise = fall + startup.PULSE
+    waves[0] = np.where(times < rise, 1.15, 1.15 - 0.05 * np.exp(-(times - rise) / 20e-6))
+    found = startup.restart(list(times), [list(wave) for wave in waves], 1.8, fall, (1.15, 1.15))
+    assert found["ready_after_us"] == pytest.approx(36, abs=0.01)
+    assert found["restart_us"] == pytest.approx(20 * np.log(0.05 / (0.005 * 1.15)), abs=0.02)
+
+
+@pytest.mark.parametrize("case", [{"powers_down": False}, {"ready_before": False}])
+def test_a_pulse_without_a_power_down_or_before_ready_fails(case):
+    times, waves, fall = pulsed(**case)
+    with pytest.raises(waveform.WaveformError):
+        startup.restart(list(times), [list(wave) for wave in waves], 1.8, fall, (1.15, 1.15))
+
+
+def test_until_cuts_the_run():
+    times, waves = startup.until([0.0, 1.0, 2.0, 3.0], [[5, 6, 7, 8], [1, 2, 3, 4]], 2.0)
+    assert times == [0.0, 1.0, 2.0]
+    assert waves == [[5, 6, 7], [1, 2, 3]]
