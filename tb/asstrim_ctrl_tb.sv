@@ -1,6 +1,6 @@
 `timescale 1ns / 1ps
 
-// Self-checking testbench of asstrim_ctrl against a behavioural latch
+// Self-checking testbench of asstrim_ctrl around a model of the OTA, latch and VREF
 module asstrim_ctrl_tb;
 
   localparam time PERIOD       = 200ns;
@@ -9,6 +9,22 @@ module asstrim_ctrl_tb;
   localparam int  MAX_MESSAGES = 20;
   // The DAC unit that half switches in moves each decision down by half a code
   localparam real HALF_STEP    = 0.5;
+
+  // Analog model
+  // VREF follows the trim code with the 3 us time constant seen on VREF_core
+  // in the whole-circuit start-up, and moves by G = 15.3 times the OTA's
+  // residual offset. The latch noise is clipped at four sigma, so a balance
+  // point more than NOISE_BOUND codes from a rounding threshold always gets
+  // its nearest code.
+  localparam real STEP_MV      = 0.6;
+  localparam real GAIN         = 15.3;
+  localparam real VREF_BALANCE = 1.152;
+  localparam real VREF_TAU_NS  = 3000.0;
+  localparam real VREF_BAND    = 0.005;
+  localparam real NOISE_MV     = 0.024;
+  localparam real NOISE_CLIP   = 4.0;
+  localparam real NOISE_BOUND  = NOISE_CLIP * NOISE_MV / STEP_MV;
+  localparam time MODEL_STEP   = 10ns;
 
   // Planned sequence, as rising edges counted from the release of the pins.
   // Two edges go to the synchroniser and one to the RESET state. Each trial
@@ -47,6 +63,9 @@ module asstrim_ctrl_tb;
   int         edges = 0;
   int         failures = 0;
   int         messages = 0;
+  int         cases = 0;
+  int         threshold_cases = 0;
+  int         upper_at_threshold = 0;
   string      case_name = "start";
 
   asstrim_ctrl dut (
@@ -73,23 +92,6 @@ module asstrim_ctrl_tb;
     if (clock_on || clk)
       clk = ~clk;
 
-  // Latch model
-  // The decision is taken at the strobe and lands a little later, as in the
-  // StrongARM latch, and a power-down in between discards it. The half unit
-  // counts only while half is high, so a missing or late half shows up as a
-  // wrong final code.
-  logic decision;
-
-  always @(posedge lclk) begin
-    decision = trim - (half === 1'b1 ? HALF_STEP : 0.0) > balance;
-    #LATCH_DELAY;
-    if (!pd)
-      cmp = decision;
-  end
-
-  always @(posedge pd)
-    cmp = 1'b0;
-
   // Failure count
   function automatic void fail(string what);
     failures++;
@@ -97,6 +99,82 @@ module asstrim_ctrl_tb;
       $display("FAIL %s at %0t: %s", case_name, $realtime, what);
     messages++;
   endfunction
+
+  // OTA and latch
+  // The decision is sign(offset - (code - half/2) step + noise), taken at the
+  // strobe and landing a little later, as in the StrongARM latch. A power-down
+  // in between discards it. The half unit counts only while half is high, so
+  // a missing or late half shows up as a wrong final code. Each decision is
+  // kept with its trial code for the checks below.
+  int   noise_seed = 11;
+  int   decisions_seen = 0;
+  logic decisions[5];
+  int   trial_codes[5];
+  real  worst_noise = 0.0;
+
+  function automatic real latch_noise_mv();
+    real draw = $dist_normal(noise_seed, 0, 1000) / 1000.0;
+    if (draw > NOISE_CLIP)
+      draw = NOISE_CLIP;
+    if (draw < -NOISE_CLIP)
+      draw = -NOISE_CLIP;
+    return draw * NOISE_MV;
+  endfunction
+
+  always @(posedge lclk) begin
+    real  residual_mv;
+    logic decision;
+
+    residual_mv = balance * STEP_MV - (trim - (half === 1'b1 ? HALF_STEP : 0.0)) * STEP_MV
+                  + latch_noise_mv();
+    decision = residual_mv < 0.0;
+    if (decisions_seen < 5) begin
+      decisions[decisions_seen] = decision;
+      trial_codes[decisions_seen] = trim;
+    end else
+      fail("latch strobed more than five times in one search");
+    decisions_seen++;
+    #LATCH_DELAY;
+    if (!pd)
+      cmp = decision;
+  end
+
+  always @(posedge pd) begin
+    cmp = 1'b0;
+    decisions_seen = 0;
+  end
+
+  // VREF
+  // The core is discharged in reset and settles toward the value that the
+  // applied code gives in closed loop.
+  real vref = 0.0;
+  real worst_vref_error = 0.0;
+  real worst_vref_balance = 0.0;
+
+  function automatic real vref_target(int code);
+    return VREF_BALANCE + GAIN * (balance - code) * STEP_MV * 1e-3;
+  endfunction
+
+  always #MODEL_STEP
+    if (pd !== 1'b0)
+      vref = 0.0;
+    else
+      vref += (vref_target(trim) - vref) * (1.0 - $exp(-(MODEL_STEP / 1ns) / VREF_TAU_NS));
+
+  always @(posedge ready) begin
+    real error;
+
+    error = (vref - vref_target(trim)) / vref_target(trim);
+    if (error < 0.0)
+      error = -error;
+    if (error > worst_vref_error) begin
+      worst_vref_error = error;
+      worst_vref_balance = balance;
+    end
+    if (error > VREF_BAND)
+      fail($sformatf("ready rose with VREF at %.4f V, %.2f%% from its final %.4f V",
+                     vref, 100.0 * error, vref_target(trim)));
+  end
 
   function automatic void expect_bit(string name, logic value, logic wanted);
     if (value !== wanted)
@@ -114,8 +192,11 @@ module asstrim_ctrl_tb;
       fail($sformatf("trim is %b in reset, expected 10000", trim));
   endfunction
 
-  // Reference search, which ends on the code nearest the balance point
-  function automatic int final_code(real p);
+  // Reference search
+  // Away from a rounding threshold the search must end on the code nearest
+  // the balance point. Within NOISE_BOUND of one, the noise may take either
+  // side, so either neighbour passes.
+  function automatic int nearest_code(real p);
     if (p < 0.0)
       return 0;
     if (p > 31.0)
@@ -123,10 +204,22 @@ module asstrim_ctrl_tb;
     return $rtoi($floor(p + HALF_STEP));
   endfunction
 
+  function automatic bit near_threshold(real p);
+    real threshold = $floor(p) + HALF_STEP;
+    return p > 0.0 && p < 31.0 && (p - threshold < NOISE_BOUND && threshold - p < NOISE_BOUND);
+  endfunction
+
+  // Trial i decides at code - 1/2, and its bit is kept when the latch stays low
+  function automatic logic reference_decision(int i, int code);
+    if (i < decisions_seen)
+      return decisions[i];
+    return code - HALF_STEP > balance;
+  endfunction
+
   // Each bit is set at its trial's apply phase and cleared one trial later,
-  // at the next apply phase, if the code less the half step was above the
-  // balance point.
-  function automatic int planned_trim(int edge_count, real p);
+  // at the next apply phase, if the latch found the code less the half step
+  // above the balance point.
+  function automatic int planned_trim(int edge_count);
     int code = 16;
     for (int i = 0; i < 5; i++) begin
       int trial_edge = SEARCH_EDGE + i * BIT_CYCLES + APPLY_PHASE;
@@ -134,7 +227,7 @@ module asstrim_ctrl_tb;
       if (edge_count < trial_edge)
         break;
       code |= weight;
-      if (edge_count >= trial_edge + BIT_CYCLES && code - HALF_STEP > p)
+      if (edge_count >= trial_edge + BIT_CYCLES && reference_decision(i, code))
         code &= ~weight;
     end
     return code;
@@ -186,9 +279,9 @@ module asstrim_ctrl_tb;
       expect_bit("half", half, planned_open(edges));
       expect_bit("lclk", lclk, planned_lclk(edges));
       expect_bit("ready", ready, edges >= READY_EDGE);
-      if (trim !== planned_trim(edges, balance))
+      if (trim !== planned_trim(edges))
         fail($sformatf("trim is %0d after edge %0d, expected %0d",
-                       trim, edges, planned_trim(edges, balance)));
+                       trim, edges, planned_trim(edges)));
     end
   end
 
@@ -211,18 +304,48 @@ module asstrim_ctrl_tb;
   // Waits for ready, bounded, then checks the edge it rose on and the code
   task automatic finish_run();
     int count = 0;
+    int decided_code = 0;
+
+    cases++;
     while (!ready && count < RUN_LIMIT) begin
       @(posedge clk);
       #SAMPLE_DELAY;
       count++;
     end
-    if (!ready)
+    if (!ready) begin
       fail($sformatf("ready not raised within %0d edges", RUN_LIMIT));
-    else if (edges != READY_EDGE)
+      return;
+    end
+    if (edges != READY_EDGE)
       fail($sformatf("ready rose after edge %0d, planned %0d", edges, READY_EDGE));
-    if (trim !== final_code(balance))
-      fail($sformatf("final trim %0d for balance %.2f, expected %0d",
-                     trim, balance, final_code(balance)));
+    if (decisions_seen != 5) begin
+      fail($sformatf("%0d latch decisions in the search, expected 5", decisions_seen));
+      return;
+    end
+
+    // The code that the latch's own decisions call for
+    for (int i = 0; i < 5; i++) begin
+      if (trial_codes[i] !== (decided_code | (16 >> i)))
+        fail($sformatf("trial %0d decided at code %0d, expected %0d",
+                       i, trial_codes[i], decided_code | (16 >> i)));
+      if (!decisions[i])
+        decided_code |= 16 >> i;
+    end
+    if (trim !== decided_code)
+      fail($sformatf("final trim %0d, the latch's decisions give %0d", trim, decided_code));
+
+    if (!near_threshold(balance)) begin
+      if (trim !== nearest_code(balance))
+        fail($sformatf("final trim %0d for balance %.3f, expected %0d",
+                       trim, balance, nearest_code(balance)));
+    end else begin
+      threshold_cases++;
+      if (trim === $rtoi($floor(balance)) + 1)
+        upper_at_threshold++;
+      else if (trim !== $rtoi($floor(balance)))
+        fail($sformatf("final trim %0d for balance %.3f, expected %0d or %0d",
+                       trim, balance, $rtoi($floor(balance)), $rtoi($floor(balance)) + 1));
+    end
   endtask
 
   // Drops en or rst_n for width ns, offset ns after the rising edge that
@@ -255,6 +378,16 @@ module asstrim_ctrl_tb;
   int  pulse_offsets[4] = '{30, 80, 130, 180};
   real quarter[2]       = '{0.25, 0.75};
   real pulse_balance[4] = '{20.75, 6.25, 15.75, 27.25};
+
+  // Seeded balance points
+  int  balance_seed = 3;
+  real drawn[48];
+
+  // Runs that cannot finish stop here and count as a failure to run
+  initial begin
+    #200ms;
+    $fatal(1, "the testbench did not finish within 200 ms, in case %s", case_name);
+  end
 
   initial begin
     $timeformat(-9, 1, " ns", 0);
@@ -326,6 +459,40 @@ module asstrim_ctrl_tb;
         finish_run();
       end
 
+    // Balance points just above each rounding threshold, where the noise
+    // decides the last trial
+    for (int k = 0; k <= 30; k++) begin
+      case_name = $sformatf("balance %.2f", k + 0.51);
+      restart(k + 0.51, 20 + 40 * (k % 4));
+      finish_run();
+    end
+
+    // Seeded balance points over the whole range and a little beyond
+    foreach (drawn[i])
+      drawn[i] = $dist_uniform(balance_seed, -1500, 32500) / 1000.0;
+    foreach (drawn[i]) begin
+      case_name = $sformatf("drawn balance %.3f", drawn[i]);
+      restart(drawn[i], 20 + 40 * (i % 4));
+      finish_run();
+    end
+
+    // en low for 150 ns once ready is high, with the clock running. The
+    // balance moves while en is low, so the second search must find a new code.
+    case_name = "en low 150 ns in ready";
+    restart(9.25, 60);
+    finish_run();
+    wait_edges(10);
+    #70ns;
+    en = 1'b0;
+    #1ns;
+    expect_reset();
+    balance = 22.75;
+    #148ns;
+    expect_reset();
+    #1ns;
+    en = 1'b1;
+    finish_run();
+
     // en and rst_n pulses in every state of the sequence
     for (int s = 0; s < 2; s++)
       foreach (pulse_widths[w])
@@ -341,6 +508,11 @@ module asstrim_ctrl_tb;
 
     if (messages > MAX_MESSAGES)
       $display("%0d further failure messages suppressed", messages - MAX_MESSAGES);
+    $display("worst VREF error when ready rose: %.3f%% (balance %.3f)",
+             100.0 * worst_vref_error, worst_vref_balance);
+    $display("%0d of %0d balance points within the noise of a threshold ended on the upper code",
+             upper_at_threshold, threshold_cases);
+    $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish(0);
   end
