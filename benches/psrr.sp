@@ -23,6 +23,7 @@ if (vref_op > 0.9) and (vref_op < 1.5) and (filter_gap < 20m)
   meas ac vref_db find vdb(vref) at=1e3
   let psrr_1k_db = -vref_db
   print psrr_1k_db
+  wrdata psrr.dat vdb(vref)
 else
   echo the operating point is false or off, VREF $&vref_op V, so no rejection is printed
 end

@@ -17,6 +17,8 @@ import decks
 RESISTOR = "sky130_fd_pr__res_xhigh_po"
 FREQUENCY = 1e4
 ADDED = "rbody_"
+# Points a decade, first and last frequency of the spectrum written to noise.dat
+SPECTRUM = (10, 1, 1e6)
 CONTRIBUTION = re.compile(r"(?m)^onoise_(\S+?)\s*=\s*(\S+)\s*$")
 
 
@@ -126,6 +128,10 @@ def main():
         ".control", "op", "let vref_op = v(vref)", "let filter_gap = abs(v(xanalog.vfilt) - v(xanalog.vrefc))",
         "print vref_op filter_gap",
         f"noise v(vref) vnoise_in dec 1 {FREQUENCY:g} {FREQUENCY:g} 1", "setplot noise1", "print all",
+        # The spectrum for the datasheet comes from a second run and prints nothing. Its spectral plot is noise2,
+        # because the current plot after it is the integrated one.
+        f"noise v(vref) vnoise_in dec {SPECTRUM[0]} {SPECTRUM[1]:g} {SPECTRUM[2]:g}", "setplot noise2",
+        "wrdata noise.dat onoise_spectrum",
         ".endc", ".end"])
     log = decks.run(deck + "\n", "noise")
     point = decks.values(log)
