@@ -6,6 +6,7 @@ import re
 import sys
 import tomllib
 from collections import defaultdict
+from decimal import ROUND_HALF_UP, Decimal
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -92,7 +93,13 @@ def pending(path=PENDING):
 
 
 def number(value, unit):
-    return f"{value:.5g}" if unit == "V" else f"{value:.4g}"
+    """Four significant digits, five for volts, rounded half up from the decimal figure (28.025 gives 28.03)."""
+    exact = Decimal(repr(value))
+    if exact == 0:
+        return "0"
+    digits = 5 if unit == "V" else 4
+    rounded = exact.quantize(Decimal(1).scaleb(exact.adjusted() - digits + 1), rounding=ROUND_HALF_UP)
+    return f"{rounded.normalize():f}"
 
 
 def limit(row):

@@ -7,14 +7,9 @@ import sys
 import tomllib
 from pathlib import Path
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-
-import calibration  # noqa: E402
-import spice  # noqa: E402
-import startup  # noqa: E402
+import calibration
+import spice
+import startup
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "asstrim.limits.toml"
@@ -168,7 +163,19 @@ def rejection(folder):
 
 # Plots
 
+def pyplot():
+    """matplotlib's pyplot on a file backend. It is imported here so that the readers above, and their tests,
+    run on a machine without it (CI installs no matplotlib)."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot
+
+    return matplotlib.pyplot
+
+
 def save(figure, path):
+    plt = pyplot()
     figure.tight_layout()
     figure.savefig(path, dpi=100, metadata={"Software": None})
     plt.close(figure)
@@ -177,6 +184,7 @@ def save(figure, path):
 
 
 def plot_tempco(sweeps, path):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, (code, curve) in sweeps.items():
         celsius, volts = zip(*curve)
@@ -191,6 +199,7 @@ def plot_tempco(sweeps, path):
 
 
 def plot_startup(time, waves, ramp_us, path):
+    plt = pyplot()
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(SIZE[0], 4.6), sharex=True,
                                           gridspec_kw={"height_ratios": [2, 1]})
     microseconds = [t * 1e6 for t in time]
@@ -221,6 +230,7 @@ def plot_startup(time, waves, ramp_us, path):
 
 
 def plot_noise(spectra, path):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, (frequency, density) in spectra.items():
         axes.loglog(frequency, density, color=COLOURS.get(corner), label=corner)
@@ -234,6 +244,7 @@ def plot_noise(spectra, path):
 
 
 def plot_rejection(curves, path):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
     for corner, (frequency, rejection_db) in curves.items():
         axes.semilogx(frequency, rejection_db, color=COLOURS.get(corner), label=corner)
@@ -247,6 +258,7 @@ def plot_rejection(curves, path):
 
 
 def plot_mismatch(calibrated, raw, path):
+    plt = pyplot()
     figure, axes = plt.subplots(figsize=SIZE)
     low, high = min(raw + calibrated), max(raw + calibrated)
     bins = [low + (high - low) * index / 24 for index in range(25)]

@@ -148,3 +148,13 @@ def test_a_row_simulated_on_another_netlist_is_refused(project):
     values.write_text(VALUES.replace("bow,tt,1.219,mV,schematic", "bow,tt,1.219,mV,layout"))
     with pytest.raises(datasheet.DatasheetError, match="bow"):
         render(project)
+
+
+def test_figures_are_rounded_half_up_from_their_decimal_value():
+    assert datasheet.number(28.025, "ppm/C") == "28.03"
+    assert datasheet.number(-33.3178, "mV") == "-33.32"
+    assert datasheet.number(0.1133749, "uA") == "0.1134"
+    assert datasheet.number(1.15019, "V") == "1.1502"
+    assert datasheet.number(1200.4, "s") == "1200"
+    assert datasheet.number(75.30404, "dB") == "75.3"
+    assert datasheet.number(0.0, "codes") == "0"
