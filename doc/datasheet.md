@@ -3,13 +3,13 @@
 asstrim is a curvature-corrected bandgap reference for the receive side of a SKY130 transceiver, built at
 transistor level on the sky130A PDK. It gives a buffered VREF of 1.150 V at typical to the receiver's ADC reference
 input and the synthesizer bias. At power-up it trims its own amplifier offset with a 5-bit search, and then asserts
-ready. The IP needs a supply, a 5 MHz clock until ready, an enable and a reset, and nothing else.
+ready. Besides its supply, the IP needs a 5 MHz clock until ready, an enable and a reset.
 
 ## How it works
 
 An op-amp-forced PTAT core on pnp_05v5 junctions (1:8 emitter ratio) sets a current through R1, and M3 copies it
-into R2 and Q_out to form VREF_core. A third junction, Q3, is fed from a copy of VREF_core across a res_xhigh_po
-resistor (RF), so its current is nearly flat with temperature. Its drop is differenced against Q1 through the two
+into R2 and Q_out to form VREF_core. A small V-I loop forces VREF_core across a res_xhigh_po resistor (RF), and M4
+feeds a copy of that current to a third junction, Q3, so its current is nearly flat with temperature. Its drop is differenced against Q1 through the two
 R3 resistors, which removes part of the bow that a plain bandgap leaves. R_filt (20.6 MOhm) and C_filt (30 pF)
 filter VREF_core, and a unity-gain buffer with C_out (19.7 pF) on its output drives vref from the filtered node.
 
@@ -76,10 +76,10 @@ a code is taken off the trial code), and the latch is strobed in the last cycle,
 Taking off half a code makes the search end on the code nearest the balance rather than the one below it.
 
 In the start-up runs ready is asserted 36.04 us after the end of the supply ramp, at every corner and for both the
-10 us and the 100 us ramp, and the search begins 13.24 us after it. VREF enters its 0.5% band before ready, at 32.18
-us at tt, 33.26 us at ss_cold and 31.22 us at ff_hot (10 us ramp). Note that the settle state does not bring
-VREF_core within 1 mV of its final value before the search at tt and ss_cold (see the results). Every search run
-still chose its ideal code, or at +8 mV the code one above it.
+10 us and the 100 us ramp, and the search begins 13.24 us after the end of the ramp. VREF enters its 0.5% band
+before ready, at 32.18 us at tt, 33.26 us at ss_cold and 31.22 us at ff_hot (10 us ramp). The settle state does not
+yet bring VREF_core within 1 mV of its final value before the search at tt and ss_cold (see the results), but every
+search run still chose its ideal code, or at +8 mV the code one above it.
 
 Note that ready is not held low while the supply is below about 0.6 V. In the tt start-up run it rises to 0.32 V
 at 4.1 us, with the supply at 0.56 V, and is back at 0 V by 4.4 us. The receiver should therefore qualify ready with
@@ -174,8 +174,8 @@ the smallest V(B) - V(A)). VREF after calibration spans 1146.2 to 1156.8 mV with
 | VREF against temperature | tempco bench at tt, ss_cold and ff_hot, the CI run of c90da36 |
 | Start-up | startup bench at tt, 10 us ramp, the CI run of c90da36 |
 | Mismatch histogram | mismatch bench, 30 samples at tt, the CI run of c90da36 |
-| Noise spectrum | `signoff sim signoff/asstrim.toml noise --corner C`, one run at each corner, with the spectrum write added to scripts/noise.py |
-| Supply rejection | `signoff sim signoff/asstrim.toml psrr --corner C`, one run at each corner, with the `wrdata` added to benches/psrr.sp |
+| Noise spectrum | `signoff sim signoff/asstrim.toml noise --corner C` at tt, ss_cold and ff_hot, one corner a run, on the circuits of c90da36 with the spectrum write added to scripts/noise.py |
+| Supply rejection | `signoff sim signoff/asstrim.toml psrr --corner C` at tt, ss_cold and ff_hot, one corner a run, on the circuits of c90da36 with the `wrdata` added to benches/psrr.sp |
 
 Every plot is transistor level, with the extracted core and the other blocks as schematics. The noise and
 rejection runs printed the same figures as the CI run at all three corners (45.773, 39.176 and 57.668 nV/rtHz;
@@ -192,14 +192,16 @@ coefficients are 15.17, 11.07 and 28.03 ppm/C, and the bow left after the best s
 ![Output noise](noise.png)
 
 The output noise is taken with the logic idle in its ready state at code 16, so R_filt is in. Below the filter's
-corner near 260 Hz the OTA's flicker noise passes to vref with the core's gain. At tt the density is 11 uV/rtHz at
-10 Hz, 3.6 uV/rtHz at 100 Hz and 0.40 uV/rtHz at 1 kHz, and it flattens at 25 to 31 nV/rtHz near 100 kHz. A block
-that is sensitive to noise below a few kilohertz should filter vref further.
+corner near 260 Hz the density rises as 1/sqrt(f), which is flicker noise, and it was not broken down by device
+below 10 kHz. At tt the density is 11 uV/rtHz at 10 Hz, 3.6 uV/rtHz at 100 Hz and 0.40 uV/rtHz at 1 kHz, and it
+flattens at 25 to 31 nV/rtHz near 100 kHz. A block that is sensitive to noise below a few kilohertz should filter
+vref further.
 
 ![Supply rejection](psrr.png)
 
-The rejection from vdd to vref is lowest at low frequency and again near 1 MHz. At 10 Hz it is 70.7, 58.1 and
-78.0 dB at tt, ss_cold and ff_hot, and its least value over 10 Hz to 1 MHz is 49.0 dB (ss_cold, near 700 kHz).
+At tt and ss_cold the rejection from vdd to vref is lower below 100 Hz than at 1 kHz (70.7 and 58.1 dB at 10 Hz),
+while at ff_hot it stays near 78 dB. Above 10 kHz it falls at every corner, to its least value of 49.0 to 49.7 dB
+between 700 and 900 kHz.
 
 ## Simulation caveats
 
@@ -218,8 +220,9 @@ At ss_cold the operating point of the whole analog part can fail every ngspice m
 takes its place. That point stops a millivolt or two from the true one. The benches check VREF and the filter node
 and give no figure from a false point, and the held-code sweeps start each temperature from a solved neighbour and
 finish a fallback point with Newton from its own nodes. The noise and rejection figures at ss_cold were taken at such
-a fallback point (their runs took 146 and 181 s against 2 to 3 s at the other corners), so they are the small-signal
-behaviour around a point that can be a millivolt or two off.
+a fallback point (the logs of both runs show ngspice's transient operating point, and in the CI run they took 146
+and 181 s against 2 to 3 s at the other corners), so they describe the circuit around a point that can be a
+millivolt or two off.
 
 In the search and start-up runs the logic's clock is a digital source (5 MHz from reset release) driving the
 co-simulated logic, not a pulse on the clk pin through a source resistance. The clk pin feeds nothing but the logic's
