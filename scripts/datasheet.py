@@ -83,13 +83,17 @@ def statuses(path):
 
 
 def pending(path=PENDING):
-    """{row name: reason} of the spec rows on the pending list."""
-    found = {}
+    """({row name: reason} of the spec rows, {item: reason} of the other items) on the pending list."""
+    rows, items = {}, {}
     for line in Path(path).read_text().split("\n"):
-        match = re.match(r"asstrim:spec:(\S+)\s+(.+)$", line)
-        if match:
-            found[match[1]] = match[2].strip()
-    return found
+        match = re.match(r"(\S+)\s+(.+)$", line)
+        if not match or line.startswith("#"):
+            continue
+        if match[1].startswith("asstrim:spec:"):
+            rows[match[1].removeprefix("asstrim:spec:")] = match[2].strip()
+        else:
+            items[match[1]] = match[2].strip()
+    return rows, items
 
 
 def number(value, unit):
@@ -180,7 +184,7 @@ def render(run, label, config_path=CONFIG, pending_path=PENDING):
     run = Path(run)
     found = values(run / "spec" / "values.csv")
     states = statuses(run / "spec" / "table.md")
-    waiting = pending(pending_path)
+    waiting, parts = pending(pending_path)
     names = corners(config_path)
     drawn = drawn_cells(run)
     locked, own = rows(config_path)
@@ -212,6 +216,9 @@ def render(run, label, config_path=CONFIG, pending_path=PENDING):
     if open_rows:
         lines += ["", "Rows on the pending list, with the reason it gives:", ""]
         lines += [f"- {about} ({name}): {reason}" for name, about, reason in open_rows]
+    if parts:
+        lines += ["", "Other items on the pending list:", ""]
+        lines += [f"- {name}: {reason}" for name, reason in parts.items()]
     return "\n".join(lines + ["", END])
 
 

@@ -103,6 +103,7 @@ def test_each_row_gets_its_figures_limit_source_and_status(project):
     assert text.index("### Rows of the specification") < text.index("| Start-up time") < text.index(
         "### Rows of the project") < text.index("| Bow")
     assert "- Model against the core (model_match): the model is not built yet" in text
+    assert "- logic_flow: not built" in text
 
 
 def test_the_generated_block_is_replaced_in_place(project, tmp_path):
