@@ -130,8 +130,8 @@ each row "on the schematic". doc/core-layout.md describes the placement.
 
 ## Use
 
-The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog and the sky130A kit under
-`$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off, and
+The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog, OpenVAF, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`. `signoff` is the project's sign-off: only a run whose last line is `SIGNOFF PASS` is signed off, and
 `SIGNOFF OPEN` means that every failure is on `signoff/pending`.
 
 | Command | What it does |
@@ -145,6 +145,9 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 | `make crossings` | each block's shortest bench at the crossings of the ranges (signoff/crossings.toml), run once outside CI |
 | `make signoff` | `signoff run signoff/asstrim.toml`, the whole sign-off (CI also runs `signoff run signoff/core.toml`, the drawn core alone) |
 | `python3 scripts/bench_times.py build/signoff/asstrim` | the run time of each bench, point and ngspice run of the last sign-off, from its bench folders |
+| `make flow` | the logic through the stock OpenROAD flow on sky130hd in build/flow, with its slack and routing figures (doc/ctrl-flow.md) |
+| `make plots SIGNOFF_RUN=build/signoff/asstrim` | the datasheet's plots in doc/ from a sign-off run's bench folders (needs matplotlib: `python3 -m pip install matplotlib`) |
+| `make datasheet SIGNOFF_RUN=build/signoff/asstrim RUN_LABEL="..."` | the result tables of doc/datasheet.md from that run's spec/values.csv and spec/table.md |
 
 ## Repository
 
@@ -157,7 +160,8 @@ The project needs the machine's `signoff` command, ngspice 45, Icarus Verilog an
 | tests/ | unit tests; tests/cases holds inputs written for them |
 | layout/ | the gdstk script that draws the core, and the one that renders its picture |
 | signoff/ | the configurations (the whole IP, the drawn core, the crossings), the benches they share, the copy of the locked limits, and the pending list |
-| doc/ | design review, crossings, core layout, fit record and design notes |
+| flow/ | the design configuration, constraints and script of the logic's OpenROAD flow |
+| doc/ | datasheet and its plots, design review, crossings, core layout, fit record and design notes |
 
 ## Limitations
 
