@@ -181,16 +181,17 @@ def held_point(code, celsius, start, vdd=None):
         deck = "\n".join([f"* VREF with {where} held", *analog_body(code), calibration.OPTIONS, start, ".control",
                           *supply, f"option temp = {celsius + nudge:g}", "op", "let vref_v = v(vref)",
                           f"let middle = {calibration.FILTER_MIDDLE}", "let input_v = v(xanalog.b) - v(xanalog.a)",
-                          "print vref_v middle input_v", ".endc", ".end"])
+                          "print vref_v middle input_v", "print all", ".endc", ".end"])
         log = calibration.run_or_overflow(deck, name)
+        if log is not None and "Transient op started" in log:
+            # The 6 ms fallback stops about a millivolt short behind R_filt; Newton from its nodes finishes it
+            log = calibration.run_or_overflow(deck.replace(start, calibration.node_set(log)), name + "_again")
         if log is None:
             continue
         found = decks.values(log)
         if any(key not in found for key in ("vref_v", "middle", "input_v")):
             raise ModelError(f"the run with {where} printed no VREF or input difference")
-        if "Transient op started" in log:
-            raise ModelError(f"the run with {where} fell back to a transient, which stops short behind R_filt")
-        if calibration._sound(found["vref_v"], found["middle"]):
+        if "Transient op started" not in log and calibration._sound(found["vref_v"], found["middle"]):
             return found["vref_v"], found["input_v"]
     raise ModelError(f"no sound operating point with {where}, nor 0.01 K either side")
 

@@ -41,7 +41,9 @@ three held codes, so that the OTA's share of VREF is carried by the offset term 
 
 The offset line is put through code 16's own point, with the mean step over codes 12 to 20. The DAC's steps are not
 equal (0.608 mV from 12 to 16 and 0.655 mV from 16 to 20 at tt), and a line fitted through all three codes missed
-code 16 by 0.06 mV at the OTA input, about 0.95 mV at VREF.
+code 16 by 0.06 mV at the OTA input, about 0.95 mV at VREF. That line, with the offset held constant over
+temperature, was the first cut, and it missed by 1.31 mV at tt. Code 16's V(B) − V(A) moves from -0.042 mV at
+-40 °C to +0.014 mV at 85 °C, which is 0.84 mV at VREF, so the offset and the step were given their drift.
 
 The model's m is about 0.37, not the 0.0005 of the junction fit. The fit feeds Q3 with a copy of the RF current
 alone, while in the core the two R3 also carry (VEB1 − VEB3)/R3 each into Q3, from -0.27 µA at -40 °C to
