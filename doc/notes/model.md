@@ -55,17 +55,17 @@ drops also takes up the output mirror's error, which changes with temperature as
 err_mv is the largest |model − circuit| over the 26 temperatures at code 16. The circuit's curve is
 `calibration.held([16], sweep=True)`, each point a held operating point of the whole analog part. Each row is one
 `signoff sim signoff/asstrim.toml model --corner CORNER --out build/runs/model_CORNER` with the files of the commit
-that added this note. ss_cold and ff_hot ran side by side.
+that added this note, ss_cold and ff_hot side by side. The bench time runs from the run folder's header to the end of its command log.
 
 | Corner | err_mv | Bench time | G | Step | S | m | R2/R1 | W |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.320 | 48 s | 15.22 | 631.7 µV | 0.31 mV/V | 0.368 | 7.550 | 4.524 |
-| ss_cold | 0.349 | 124 s | 15.12 | 620.1 µV | 1.03 mV/V | 0.371 | 7.538 | 4.440 |
-| ff_hot | 0.725 | 52 s | 15.27 | 647.9 µV | 0.18 mV/V | 0.365 | 7.562 | 4.596 |
+| tt | 0.320 | 50 s | 15.22 | 631.7 µV | 0.31 mV/V | 0.368 | 7.550 | 4.524 |
+| ss_cold | 0.349 | 106 s | 15.12 | 620.1 µV | 1.03 mV/V | 0.371 | 7.538 | 4.440 |
+| ff_hot | 0.725 | 49 s | 15.27 | 647.9 µV | 0.18 mV/V | 0.365 | 7.562 | 4.596 |
 
 At tt and ss_cold the error is the bow that the fit of VREF_core − VEB,out leaves (±0.3 mV). At ff_hot the buffer's
 offset is held at its 85 °C value of +0.38 mV, while below 60 °C it is near zero, so the model sits 0.2 to 0.7 mV
-high toward the cold end. At ss_cold code 16's first held point takes the 6 ms transient fallback (66 s of the 124 s),
+high toward the cold end. At ss_cold code 16's first held point takes the 6 ms transient fallback (54 s of the 106 s),
 as it does in the tempco bench without the search's seed.
 
 ## Limits of the model
