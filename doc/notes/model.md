@@ -11,7 +11,7 @@ With x = T/T0 and T0 = 300.15 K, each junction drop is written as in the junctio
 
 VEB(T) = VG0 − (VG0 − VEB0)·x − (η − m)·VT0·x·ln x
 
-and VREF is the sum of five terms:
+and VREF is the sum of six terms:
 
 VREF = VEB,out(T) + (R2/R1)·VT·ln 8 + W·(VEB1 − VEB3) + G·(offset − code·step) + S·(VDD − VDD0) + buffer
 
@@ -46,9 +46,10 @@ temperature, was the first cut, and it missed by 1.31 mV at tt. Code 16's V(B) �
 -40 °C to +0.014 mV at 85 °C, which is 0.84 mV at VREF, so the offset and the step were given their drift.
 
 The model's m is about 0.37, not the 0.0005 of the junction fit. The fit feeds Q3 with a copy of the RF current
-alone, while in the core the two R3 also carry (VEB1 − VEB3)/R3 each into Q3, from -0.27 µA at -40 °C to
-+0.95 µA at 85 °C at tt. W comes out near 4.5 rather than the 4.17 of the unit counts, because the fit of the
-drops also takes up the output mirror's error, which changes with temperature as V(A) moves away from VREF_core.
+alone, while in the core the two R3 also carry (VEB1 − VEB3)/R3 each into Q3. From the sweep's VEB1 − VEB3 and
+R3 of 12.4 kΩ that is -0.27 µA together at -40 °C and +0.96 µA at 85 °C at tt. W comes out near 4.5 rather than the
+4.17 of the unit counts. The fit of the drops takes up whatever else moves VREF_core − VEB,out with temperature,
+such as the output mirror's error, which was not measured on its own.
 
 ## Results
 
@@ -64,13 +65,15 @@ that added this note, ss_cold and ff_hot side by side. The bench time runs from 
 | ff_hot | 0.725 | 49 s | 15.27 | 647.9 µV | 0.18 mV/V | 0.365 | 7.562 | 4.596 |
 
 At tt and ss_cold the error is the bow that the fit of VREF_core − VEB,out leaves (±0.3 mV). At ff_hot the buffer's
-offset is held at its 85 °C value of +0.38 mV, while below 60 °C it is near zero, so the model sits 0.2 to 0.7 mV
-high toward the cold end. At ss_cold code 16's first held point takes the 6 ms transient fallback (54 s of the 106 s),
-as it does in the tempco bench without the search's seed.
+offset is held at its 85 °C value of +0.38 mV, while the sweep's VREF − VREF_core falls to 0.14 mV at 60 °C and to
+nearly zero at -40 °C, so the model sits 0.2 to 0.7 mV high toward the cold end. At ss_cold code 16's first held
+point takes the 6 ms transient fallback (54 s of the 106 s). The tempco bench starts that point from the end of its
+search instead, which this bench does not run.
 
 ## Limits of the model
 
-The model treats the DAC as linear with the mean step of codes 12 to 20, so a single code can be off by its own
-step error (about 0.02 mV at the OTA input, 0.3 mV at VREF, between codes 12 and 20 at tt). It carries the supply
+The model treats the DAC as linear with the mean step of codes 12 to 20, so a code away from 16 is off by the
+DAC's own step error. At tt codes 12 and 20 are each 0.095 mV off at the OTA input, 1.4 mV at VREF, in opposite
+directions. It carries the supply
 slope measured near the corner over the whole range, and it holds the buffer's offset fixed. Codes near 0 and 31
 were not held, because with no offset forced they put VREF on the start-up injector's trip at ss_cold.
