@@ -241,8 +241,9 @@ def main():
     steps, gains = [], []
     for temperature in trim_temperatures:
         if temperature == corner:
-            found = trim_fit(codes, [points[code].input_mv * 1e-3 for code in codes],
-                             [points[code].vref for code in codes])
+            inputs = [points[code].input_mv * 1e-3 for code in codes]
+            found = trim_fit(codes, inputs, [points[code].vref for code in codes])
+            line_error = max(abs(input_v - (found[0] - code * found[1])) for code, input_v in zip(codes, inputs))
         else:
             start = calibration._analog_nodes(calibration.node_set(logs[temperature]))
             middle = dict(zip(celsius, [point["b"] - point["a"] for point in sweep]))[temperature]
@@ -284,6 +285,7 @@ def main():
         print(f"{name} = {parameters[name]:.7g}")
     print(f"step_uv = {step * 1e6:.5g}")
     print(f"psr_mv_per_v = {psr * 1e3:.5g}")
+    print(f"trim_line_error_uv = {line_error * 1e6:.4g}")
     for (value, circuit), (_, modelled) in zip(held.curve, model):
         print(f"# {value:5.0f} C  circuit {circuit:.6f} V  model {modelled:.6f} V  {1e3 * (modelled - circuit):+.3f} mV")
     return 0
