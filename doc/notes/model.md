@@ -55,25 +55,26 @@ such as the output mirror's error, which was not measured on its own.
 
 err_mv is the largest |model − circuit| over the 26 temperatures at code 16. The circuit's curve is
 `calibration.held([16], sweep=True)`, each point a held operating point of the whole analog part. Each row is one
-`signoff sim signoff/asstrim.toml model --corner CORNER --out build/runs/model_CORNER` with the files of the commit
-that added this note, ss_cold and ff_hot side by side. The bench time runs from the run folder's header to the end of its command log.
+`signoff sim signoff/asstrim.toml model --corner CORNER --out build/runs/model_CORNER` on d3e638d, with ss_cold and
+ff_hot run side by side and tt alone. The bench time runs from the run folder's header to the end of its command
+log. The trim line's error is the largest distance of codes 12 and 20 from the offset line at the OTA input.
 
-| Corner | err_mv | Bench time | G | Step | S | m | R2/R1 | W |
-|---|---|---|---|---|---|---|---|---|
-| tt | 0.320 | 50 s | 15.22 | 631.7 µV | 0.31 mV/V | 0.368 | 7.550 | 4.524 |
-| ss_cold | 0.349 | 106 s | 15.12 | 620.1 µV | 1.03 mV/V | 0.371 | 7.538 | 4.440 |
-| ff_hot | 0.725 | 49 s | 15.27 | 647.9 µV | 0.18 mV/V | 0.365 | 7.562 | 4.596 |
+| Corner | err_mv | Bench time | G | Step | Trim line's error | S | m | R2/R1 | W |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.320 | 47 s | 15.22 | 631.7 µV | 94.7 µV | 0.31 mV/V | 0.368 | 7.550 | 4.524 |
+| ss_cold | 0.349 | 113 s | 15.12 | 620.1 µV | 152.9 µV | 1.03 mV/V | 0.371 | 7.538 | 4.440 |
+| ff_hot | 0.725 | 54 s | 15.27 | 647.9 µV | 68.2 µV | 0.18 mV/V | 0.365 | 7.562 | 4.596 |
 
 At tt and ss_cold the error is the bow that the fit of VREF_core − VEB,out leaves (±0.3 mV). At ff_hot the buffer's
 offset is held at its 85 °C value of +0.38 mV, while the sweep's VREF − VREF_core falls to 0.14 mV at 60 °C and to
 nearly zero at -40 °C, so the model sits 0.2 to 0.7 mV high toward the cold end. At ss_cold code 16's first held
-point takes the 6 ms transient fallback (54 s of the 106 s). The tempco bench starts that point from the end of its
+point takes the 6 ms transient fallback (61 s of the 113 s). The tempco bench starts that point from the end of its
 search instead, which this bench does not run.
 
 ## Limits of the model
 
 The model treats the DAC as linear with the mean step of codes 12 to 20, so a code away from 16 is off by the
 DAC's own step error. At tt codes 12 and 20 are each 0.095 mV off at the OTA input, 1.4 mV at VREF, in opposite
-directions. It carries the supply
+directions, and at ss_cold 0.15 mV, 2.3 mV at VREF. It carries the supply
 slope measured near the corner over the whole range, and it holds the buffer's offset fixed. Codes near 0 and 31
 were not held, because with no offset forced they put VREF on the start-up injector's trip at ss_cold.
