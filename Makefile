@@ -33,10 +33,10 @@ layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render.py build/gds/core.gds doc/core-layout.png 1600
 
 # Whole-circuit start-up at typical
-startup: rtl
+startup: rtl model
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --at ramp_us=10
 
-signoff: rtl
+signoff: rtl model
 	$(SIGNOFF) run $(CONFIG)
 
 clean:

@@ -12,7 +12,7 @@ crossings: $(CROSSING_RUNS)
 	@for log in $(CROSSING_RUNS); do echo "== $$log"; grep -E '^[a-z_0-9]+ [a-z_0-9]+: |rror|failed' $$log || echo "no figure"; done
 
 # A failed run is kept as its log, so that one failure does not stop the others.
-build/crossings/%.log: rtl
+build/crossings/%.log: rtl model
 	@mkdir -p $(@D)
 	-$(SIGNOFF) sim signoff/crossings.toml $(notdir $*) --corner $(patsubst %/,%,$(dir $*)) --samples 0 \
 	  $(if $(filter startup,$(notdir $*)),--at ramp_us=10) --out build/crossings/$*.run > $@ 2>&1

@@ -145,6 +145,8 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`.
 | `make crossings` | each block's shortest bench at the crossings of the ranges (signoff/crossings.toml), run once outside CI |
 | `make signoff` | `signoff run signoff/asstrim.toml`, the whole sign-off (CI also runs `signoff run signoff/core.toml`, the drawn core alone) |
 | `python3 scripts/bench_times.py build/signoff/asstrim` | the run time of each bench, point and ngspice run of the last sign-off, from its bench folders |
+| `make model` | the Verilog-A model of VREF, compiled by OpenVAF to build/model/asstrim.osdi, which every sign-off run loads |
+| `make model-records` | VREF against code and supply over temperature from the model fitted at tt, recorded in doc/model-records.md |
 | `make flow` | the logic through the stock OpenROAD flow on sky130hd in build/flow, with its slack and routing figures (doc/ctrl-flow.md) |
 | `make plots SIGNOFF_RUN=build/signoff/asstrim` | the datasheet's plots in doc/ from a sign-off run's bench folders (needs matplotlib: `python3 -m pip install matplotlib`) |
 | `make datasheet SIGNOFF_RUN=build/signoff/asstrim RUN_LABEL="..."` | the result tables of doc/datasheet.md from that run's spec/values.csv and spec/table.md |
@@ -160,6 +162,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`.
 | tests/ | unit tests; tests/cases holds inputs written for them |
 | layout/ | the gdstk script that draws the core, and the one that renders its picture |
 | signoff/ | the configurations (the whole IP, the drawn core, the crossings), the benches they share, the copy of the locked limits, and the pending list |
+| model/ | the Verilog-A model of VREF against temperature, supply and trim code |
 | flow/ | the design configuration, constraints and script of the logic's OpenROAD flow |
 | doc/ | datasheet and its plots, design review, crossings, core layout, fit record and design notes |
 
