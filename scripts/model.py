@@ -277,7 +277,7 @@ def main():
 
     model = model_curve(parameters, MIDDLE, vdd)
     error = worst_error_mv(model, held.curve)
-    (decks.folder() / "model_card.sp").write_text(card(parameters) + "\n")
+    (decks.folder() / "model_card.inc").write_text(card(parameters) + "\n")
 
     print(f"err_mv = {error:.4g}")
     print(f"vref_circuit_v = {held.vref:.7g}")

@@ -18,7 +18,7 @@ SHOWN = [-40, 0, 25, 50, 85]
 
 def fitted(run):
     """(model card, err_mv, the trim line's largest error in uV, corner) that the model bench left in its run folder."""
-    folders = sorted(Path(run).glob("spec/model/*/model_card.sp"))
+    folders = sorted(Path(run).glob("spec/model/*/model_card.inc"))
     if len(folders) != 1:
         raise spice.SpiceError(f"{run} holds {len(folders)} model cards, not one")
     card = folders[0].read_text().strip()

@@ -272,7 +272,7 @@ def test_records_refuse_a_run_without_its_card(tmp_path):
 def test_records_refuse_a_card_of_another_model(tmp_path):
     folder = tmp_path / "spec/model/tt"
     folder.mkdir(parents=True)
-    (folder / "model_card.sp").write_text(".model bandgap r r=1k\n")
+    (folder / "model_card.inc").write_text(".model bandgap r r=1k\n")
     (folder / "command.log").write_text("err_mv = 0.3\ntrim_line_error_uv = 95\n")
     with pytest.raises(spice.SpiceError):
         model_records.fitted(tmp_path)
@@ -281,7 +281,7 @@ def test_records_refuse_a_card_of_another_model(tmp_path):
 def test_records_read_the_bench_figures(tmp_path):
     folder = tmp_path / "spec/model/tt"
     folder.mkdir(parents=True)
-    (folder / "model_card.sp").write_text(model.card(KNOWN) + "\n")
+    (folder / "model_card.inc").write_text(model.card(KNOWN) + "\n")
     (folder / "command.log").write_text("err_mv = 0.3204\ntrim_line_error_uv = 94.8\n")
     card, error, line_error, corner = model_records.fitted(tmp_path)
     assert card.startswith(".model bandgap asstrim ")
@@ -291,7 +291,7 @@ def test_records_read_the_bench_figures(tmp_path):
 def test_records_refuse_a_log_without_the_error(tmp_path):
     folder = tmp_path / "spec/model/tt"
     folder.mkdir(parents=True)
-    (folder / "model_card.sp").write_text(model.card(KNOWN) + "\n")
+    (folder / "model_card.inc").write_text(model.card(KNOWN) + "\n")
     (folder / "command.log").write_text("model bench failed: no sound operating point\n")
     with pytest.raises(spice.SpiceError):
         model_records.fitted(tmp_path)

@@ -261,6 +261,11 @@ codes, each the ideal one, and the 15 code-error and offset start-up runs the sa
 The comparator is now the largest bench: its 33 runs spent 1,359 s in 231 trials, 5.9 s a trial where a trial took
 4.5 s by hand, and 294 s in their start points.
 
+The CI run of dfd0b4f added the model bench (222 s over the three corners), the flow (80 s), the enable-pulse run
+(766 s, a start-up transient of 101 us at each corner) and three planted faults of signoff/asstrim.toml (97 s of
+wall time for their reruns of trim_range, vi_phase_margin and logic_bench). It took 1,325 s of wall time, with 8,772 s
+of bench time outside the faults, inside the 30 minutes that CI aims at.
+
 Before 5f59c17 the benches took 12 to 27% less than in the review's run, and both measures were still over the
 8,000 s and 20 minutes aimed at. The same benches differ by up to a third from one run to the other (code_error 745 and
 1,005 s), and a run alone took about two thirds of its time in CI (the search at -7.8 mV: 57 s by hand, 75 to
