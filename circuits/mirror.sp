@@ -7,7 +7,9 @@
 * yet), and L=8 keeps the output conductance low for supply rejection.
 xm1 a vg vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=8 nf=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
 xm2 b vg vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=8 nf=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
-xm3 vrefc vg vdd vdd sky130_fd_pr__pfet_01v8 w=34 l=8 nf=1 ad=9.86 as=9.86 pd=68.58 ps=68.58
+* M3 0.6% narrower: the PTAT weight at VREF falls by the 0.6% that whole units of R2 cannot give, which puts the zero
+* slope back at code 16 at tt once the flat trim step no longer lends its slope
+xm3 vrefc vg vdd vdd sky130_fd_pr__pfet_01v8 w=33.8 l=8 nf=1 ad=9.802 as=9.802 pd=68.18 ps=68.18
 
 * M4, eight units, four copies of MF, so Q3 carries 4 x IF (about 7 uA)
 xm4a y vgf vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

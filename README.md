@@ -192,8 +192,8 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`.
 - The OTA carries VREF's sensitivity to its own offset with a gain of about 15. The trim DAC's units follow IF
   through a mirror of one MF copy, so the step drifts 1.31, 1.64 and 1.85% over temperature at tt, ss_cold and
   ff_hot, where the input pair's gm sets most of what is left (doc/notes/dac-gm-tracking.md). The flat step also
-  shows the core's own slope at its typical code, so the box coefficient at tt is 15.2 ppm/C at code 16, over the
-  12 ppm/C stretch.
+  showed the core's own slope at its typical code, 15.2 ppm/C at tt, which M3 drawn 0.6% narrower than M1 and M2
+  takes back under the 12 ppm/C stretch (doc/notes/box-tc-stretch.md).
 - The trim DAC's current is flat while the OTA's bias follows VG, so a high code held with a starved bias used to
   hold the loop in low states (VREF_core 0.78 to 0.92 V at ss_cold). The OTA limits what the DAC sources into its
   folding node and turns the excess into the dacn mirror (doc/notes/vi-second-state.md).
