@@ -39,4 +39,9 @@ the first attempt recorded against the stretch.
 | startup_offset_p8, box_ppm (before) | | | 10.97 (17.92) |
 
 The chosen codes stayed the same (16, and 28, 29 and 4 in the offset runs), and the thin margin of the -8 mV run at
-ff_hot grew from 1 to 6 ppm/C. The whole sign-off on the commit that carries the change gives every other row.
+ff_hot grew from 1 to 6 ppm/C.
+
+The CI run of bd03dac, which carries the change, gave the same box coefficients (10.39, 12.07 and 19.93 ppm/C), VREF
+of 1.1478, 1.1457 and 1.1492 V once ready, the same codes in all 30 mismatch samples and sigma 2.82 mV, and every
+locked row met. The code-error run at +3.6 mV at ff_hot chose code 10 against an ideal 11, one code below and within
+the row's limit, where it had chosen 11 before. The stretch of 12 ppm/C at typical is met with one attempt.

@@ -266,6 +266,9 @@ The CI run of dfd0b4f added the model bench (222 s over the three corners), the 
 wall time for their reruns of trim_range, vi_phase_margin and logic_bench). It took 1,325 s of wall time, with 8,772 s
 of bench time outside the faults, inside the 30 minutes that CI aims at.
 
+The CI run of bd03dac (M3 0.6% narrower, every bench as in dfd0b4f) took 1,157 s of wall time and 7,916 s of bench
+time, with 69 s of wall time for the faults. At ss_cold the psrr bench converged this time and took 16 s in all.
+
 Before 5f59c17 the benches took 12 to 27% less than in the review's run, and both measures were still over the
 8,000 s and 20 minutes aimed at. The same benches differ by up to a third from one run to the other (code_error 745 and
 1,005 s), and a run alone took about two thirds of its time in CI (the search at -7.8 mV: 57 s by hand, 75 to

@@ -71,6 +71,9 @@ nearly zero at -40 °C, so the model sits 0.2 to 0.7 mV high toward the cold end
 point takes the 6 ms transient fallback (61 s of the 113 s). The tempco bench starts that point from the end of its
 search instead, which this bench does not run.
 
+In the CI run of bd03dac, with M3 drawn 0.6% narrower, the bench gave 0.319, 0.340 and 0.721 mV at tt, ss_cold and
+ff_hot, and took 193 s over the three corners.
+
 ## Limits of the model
 
 The model treats the DAC as linear with the mean step of codes 12 to 20, so a code away from 16 is off by the
