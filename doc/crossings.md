@@ -38,6 +38,16 @@ one unit, and a second, with the flat DAC on vgf, are described under the failin
 | buffer, buffer_loop | phase margin, C_out alone | 60 deg | 79.4 | 70.5 | 76.3 | 73.7 |
 | buffer, buffer_loop | phase margin, 50 pF more | 60 deg | 86.9 | 83.4 | 85.9 | 85.1 |
 
+Once M3 was drawn 0.6% narrower (bd03dac, doc/notes/box-tc-stretch.md), the core's and the mirror's benches were
+run again at the four crossings (`signoff sim signoff/crossings.toml BENCH --corner CROSSING --samples 0` on 49c2be3).
+The other blocks' benches were not run again.
+
+| Block and bench | Figure | Limit | ss_cold_hv | ff_hot_lv | ss_cold_low_r | ff_hot_high_r |
+|---|---|---|---|---|---|---|
+| core, tempco | box coefficient | 40 ppm/C | 9.97 | 12.16 | 11.84 | 8.93 |
+| core, tempco | VG droop in an open phase | 2 mV | -0.83 | 1.03 | -0.86 | -0.73 |
+| mirror, psrr | rejection at 1 kHz | 45 dB | 77.5 | 48.9 | 63.2 | 78.3 |
+
 The supply current at ff_hot_lv is 93.9 uA once ready (startup bench). The specification states the supply current
 at typical alone, so no limit applies there.
 
