@@ -125,8 +125,9 @@ The drawn core passes on its own (`signoff run signoff/core.toml` in the same CI
 core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The CI run of bd03dac took 1,157 s of wall time
 on 8 cores, and the benches' own run times add up to 7,916 s (scripts/bench_times.py on the run's bench folders),
 with 69 s more of wall time for the reruns of the three planted faults of signoff/asstrim.toml. The model, flow and
-enable-pulse benches take 193, 71 and 754 s of it. The table by bench and what cut it are in
-doc/notes/ci-bench-time.md.
+enable-pulse benches take 193, 71 and 754 s of it. A last CI run on a1eaf1b, which changes only documents, gave
+the same verdicts and figures in 1,393 s of wall time and 9,625 s of bench time, so the same benches spread by about
+a fifth from run to run. The table by bench and what cut it are in doc/notes/ci-bench-time.md.
 
 ## Layout
 

@@ -268,6 +268,8 @@ of bench time outside the faults, inside the 30 minutes that CI aims at.
 
 The CI run of bd03dac (M3 0.6% narrower, every bench as in dfd0b4f) took 1,157 s of wall time and 7,916 s of bench
 time, with 69 s of wall time for the faults. At ss_cold the psrr bench converged this time and took 16 s in all.
+A last run on a1eaf1b (documents only) gave the same verdicts and figures in 1,393 s of wall time and 9,625 s of
+bench time, a fifth more than bd03dac with the same benches.
 
 Before 5f59c17 the benches took 12 to 27% less than in the review's run, and both measures were still over the
 8,000 s and 20 minutes aimed at. The same benches differ by up to a third from one run to the other (code_error 745 and
