@@ -126,7 +126,7 @@ Held = namedtuple("Held", "vref vrefc input_mv curve nudged nodes")
 _middle_nodes = {}
 # Every node of each code solved so far, {(offset_mv, open_r3): {code: node set}}
 _solved_nodes = {}
-# The analog nodes at the end of a whole-circuit run, {(offset_mv, open_r3): (code, node set)}
+# The analog nodes at the end of a whole-circuit run, {(offset_mv, open_r3): node set}
 _seeds = {}
 OPTIONS = "\n".join(line for line in NODESET.split("\n") if line.lower().startswith(".option"))
 
@@ -147,15 +147,13 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
     corner = float(os.environ["SIGNOFF_TEMP"])
     results = {}
     for code in codes:
-        body = [decks.header(), cells(offset_mv, open_r3), top(), decks.bench_file("idle_logic.sp"), ANALOG, LOAD,
-                f"xlogic vdd 0 pd cal srch half lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
-                "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f"]
+        body = held_body(code, offset_mv, open_r3)
         log = None
         starts = [(NODESET, nudge) for nudge in (0.0, *NUDGES)]
         solved = _solved_nodes.setdefault((offset_mv, open_r3), {})
         if not solved and (offset_mv, open_r3) in _seeds:
-            # The first code of a run has no solved neighbour; the end of the run's own search holds the loop
-            # settled at its code, which Newton finishes in a few steps where the partial node set can take the
+            # The first code of a run has no solved neighbour; the end of the run's own search or start-up holds the
+            # loop settled at its code, which Newton finishes in a few steps where the partial node set can take the
             # 6 ms fallback (41 s for code 23 at tt, -4.2 mV forced)
             starts.insert(0, (OPTIONS + "\n" + _analog_nodes(_seeds[(offset_mv, open_r3)]), 0.0))
         if solved:
@@ -203,6 +201,13 @@ def held(codes, sweep=False, offset_mv=0.0, open_r3=False):
         curve, nudged = _sweep(code, body, nodes, gap) if sweep else (None, 0)
         results[code] = Held(found["vref_v"], found["vrefc_v"], found["input_mv"], curve, nudged, nodes)
     return results
+
+
+def held_body(code, offset_mv=0.0, open_r3=False):
+    """The lines of a deck of the whole analog part with the code held by the idle logic in the ready state."""
+    return [decks.header(), cells(offset_mv, open_r3), top(), decks.bench_file("idle_logic.sp"), ANALOG, LOAD,
+            f"xlogic vdd 0 pd cal srch half lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
+            "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f"]
 
 
 def _analog_nodes(node_set):

@@ -165,20 +165,13 @@ def worst_error_mv(model, circuit):
     return max(errors) * 1e3
 
 
-def analog_body(code):
-    return [decks.header(), calibration.cells(0.0, False), calibration.top(), decks.bench_file("idle_logic.sp"),
-            calibration.ANALOG, calibration.LOAD,
-            f"xlogic vdd 0 pd cal srch half lclk rdy t0 t1 t2 t3 t4 idle_logic code={code}",
-            "vsupply vdd 0 {vdd}", "ccmp cmp 0 5f"]
-
-
 def held_point(code, celsius, start, vdd=None):
     """(VREF, V(B) - V(A)) with the code held at one temperature and supply, solved from a node set of a nearby point."""
     supply = [f"alterparam vdd={vdd:g}", "reset"] if vdd is not None else []
     where = f"code {code} at {celsius:g} C" + (f" and {vdd:g} V" if vdd is not None else "")
     for nudge in (0.0, *calibration.NUDGES):
         name = f"code{code}_{celsius + nudge:g}" + (f"_{vdd:g}v" if vdd is not None else "")
-        deck = "\n".join([f"* VREF with {where} held", *analog_body(code), calibration.OPTIONS, start, ".control",
+        deck = "\n".join([f"* VREF with {where} held", *calibration.held_body(code), calibration.OPTIONS, start, ".control",
                           *supply, f"option temp = {celsius + nudge:g}", "op", "let vref_v = v(vref)",
                           f"let middle = {calibration.FILTER_MIDDLE}", "let input_v = v(xanalog.b) - v(xanalog.a)",
                           "print vref_v middle input_v", "print all", ".endc", ".end"])
