@@ -67,7 +67,9 @@ def body(code):
     return [decks.header(), trim.cells(), decks.top_level(decks.folder()), calibration.ANALOG, calibration.LOAD,
             ".param forced=0",
             "vsupply vdd 0 {vdd}", *DRIVERS, *code_drivers(code), "ccmp cmp 0 5f",
-            ".option reltol=1e-5 vntol=1e-8 method=gear itl4=100"]
+            # At reltol 1e-4 every trial decided as at 1e-5 and the trials next to the trip read the same inputs, so
+            # the offset was the same at all three corners; only the trials 250 uV out read up to 1.5 uV apart
+            ".option reltol=1e-4 vntol=1e-8 method=gear itl4=100"]
 
 
 def start(code=CODE):
@@ -78,7 +80,7 @@ def start(code=CODE):
     that still overflows is solved 0.01 K away, which only seeds the node set.
 
     The point is solved at the default reltol of 1e-3, which halves its gmin stepping (10.8 s to 5.9 s at tt), since
-    every trial solves its own operating point from it at the bench's 1e-5.
+    every trial solves its own operating point from it at the bench's tighter tolerance.
     """
     corner = float(os.environ["SIGNOFF_TEMP"])
     for nudge in (0.0, *calibration.NUDGES):

@@ -20,12 +20,12 @@ import waveform
 BAND = 0.005
 # The transient ends 60 us after reset release (benches/startup.sp); the clock's edges are written to 1 us past it
 RUN = 60e-6
-# The enable pulse: en low for 150 ns from this long after reset release, half a clock period from an edge, with
-# ready high since about 36 us; the run then goes on long enough for a second calibration and its window
-PULSE_AT = 40.1e-6
+# The enable pulse: en low for 150 ns from just after the start-up's own window, half a clock period from an edge;
+# the run then goes on long enough for a second calibration and 9 us of ready
+PULSE_AT = RUN + 0.1e-6
 PULSE = 150e-9
 EDGE = 2e-9
-AFTER_PULSE = 50e-6
+AFTER_PULSE = 45e-6
 WINDOW = 10e-6
 CLOCK = 200e-9
 RTL = decks.ROOT / "rtl" / "asstrim_ctrl.sv"
@@ -152,28 +152,26 @@ def main():
     parser.add_argument("--offset-mv", type=float, default=0.0, help="an OTA offset forced at its + input")
     parser.add_argument("--calibration", action="store_true",
                         help="also the code against the ideal one, and the box coefficient at the chosen code")
-    parser.add_argument("--enable-pulse", action="store_true",
-                        help="a 150 ns low pulse on en once ready is high, and the figures of the restart alone")
+    parser.add_argument("--pulse-after-ramp-us", type=float,
+                        help="after the start-up with this ramp, a 150 ns low pulse on en and the restart's figures")
     args = parser.parse_args()
     vdd = float(os.environ["SIGNOFF_VDD"])
     ramp_us = float(os.environ["SIGNOFF_RAMP_US"])
     release = 1e-6 + ramp_us * 1e-6
-    times, waves = transient(args.offset_mv, ramp_us, args.enable_pulse)
+    pulse = args.pulse_after_ramp_us == ramp_us
+
+    # The start-up's figures come from the run up to the pulse, as if it had ended there
+    full_times, full_waves = transient(args.offset_mv, ramp_us, pulse)
+    fall = release + PULSE_AT
+    times, waves = until(full_times, full_waves, fall) if pulse else (full_times, full_waves)
     code = sum(1 << bit for bit, level in enumerate(waves[5:]) if level[-1] > vdd / 2)
-
-    # The restart alone: the first start-up is the startup bench's
-    if args.enable_pulse:
-        fall = release + PULSE_AT
-        _, before = until(times, waves, fall)
-        found = {"code_before": sum(1 << bit for bit, level in enumerate(before[5:]) if level[-1] > vdd / 2),
-                 **restart(times, waves, vdd, fall, operating_point(code, args.offset_mv))}
-        for name, value in found.items():
-            print(f"{name} = {value:.6g}")
-        return 0
-
     final = operating_point(code, args.offset_mv)
     start = final if code == 16 else operating_point(16, args.offset_mv)
     found = figures(times, waves, vdd, release, settle_cycles(), final, start)
+    if pulse:
+        again = sum(1 << bit for bit, level in enumerate(full_waves[5:]) if level[-1] > vdd / 2)
+        found.update(restart(full_times, full_waves, vdd, fall,
+                             final if again == code else operating_point(again, args.offset_mv)))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
 

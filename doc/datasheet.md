@@ -234,8 +234,8 @@ The power-down bench keeps the clock on the pin.
 ngspice has no periodic noise analysis, and its devices are silent in a transient. The output noise is therefore
 from .noise at the ready state, where the latch clock is stopped, and says nothing about the noise during the search.
 
-A 150 ns low pulse on en once ready is high is run on the whole circuit (the enable_pulse bench, 10 us ramp, at
-every corner). The IP powers down within 4 ns of en's fall (pd high, ready low), and calibrates again from en's
+A 150 ns low pulse on en once ready is high is run on the whole circuit (the startup bench's 10 us ramp run goes on
+past its own window, at every corner). The IP powers down within 4 ns of en's fall (pd high, ready low), and calibrates again from en's
 rise, with ready and VREF within 0.5% 36.19 us later at all three corners in the CI run of bd03dac. The power-down
 clamp pulls vref to ground through the pulse and the reset cycles after it, and VREF comes back with the restart
 (1.144 V 10 us after en's rise at tt, 1.085 V in the search at 20 us), within 0.5% of its final value when ready

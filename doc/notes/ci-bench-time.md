@@ -351,15 +351,31 @@ trials in place of 9 with the same 7.8 uV bracket. The start point, which only s
 point at the bench's reltol of 1e-5, is solved at 1e-3, which halved its gmin stepping (10.8 s to 5.9 s by hand at
 tt). The trials and the bracket at tt are as before (balance -19.5397 uV, offset -35.25 uV).
 
+## The enable pulse in the start-up run, and the comparator at reltol 1e-4
+
+With the model, the flow and the enable-pulse run added, the CI runs of bd03dac and a1eaf1b took 7,916 and 9,625 s of
+bench time with the same benches. Two more cuts followed.
+
+The enable-pulse run repeated the 10 us start-up, 51 us of transient at each corner, before its pulse. The start-up
+bench's 10 us run now goes on instead: en falls 60.1 us after reset release, just after the start-up's own window,
+and the run ends 45 us after en's rise. The start-up's figures are taken from the run up to the pulse. At tt
+(`signoff sim signoff/asstrim.toml startup --corner tt`) the 10 us run took 317 s against 225 s for the start-up and
+244 s for the enable-pulse run in the CI run of bd03dac. Code, settle_us, idd_ua (67.503 uA) and the restart
+(36.189 us) stayed the same, and vrefc_peak_mv and vrefc_error_mv moved by 0.02 and 0.003 mV, because the longer
+run starts ngspice on another first step.
+
+The comparator's trials were solved at reltol 1e-5. At 1e-4 (`signoff sim signoff/asstrim.toml comparator --corner
+C --samples 0`) every trial at tt, ss_cold and ff_hot decided as at 1e-5, the trials next to the trip read the same
+inputs, and the offsets stayed -35.25, -35.4 and -50.75 uV. Only the trials 250 uV from the trip read their inputs
+up to 1.5 uV apart, which does not reach the bracket. The seven trials at tt took 24.8 s against about 30 s.
+
 ## Not done
 
 - A clock that stops after 200 cycles (40 us, the start-up row's limit; ready comes at cycle 180) gave the same
   figures at tt for startup and startup_offset_p8 and cut the 10 us start-up from 19,331 to 17,551 points, 9%.
   It was not kept: a start-up that needed more than 200 cycles would then print no settle_us instead of its
   value, and the gain is small.
-- The comparator's trials keep reltol 1e-5. At 1e-4 the run at tt took 33 s in place of 53 s with the same
-  decisions, but the trial inputs that make the bracket moved by up to 1.5 uV, so it was not taken. KLU and
-  `alter` in place of `alterparam` and `reset` saved nothing measurable earlier.
+- KLU and `alter` in place of `alterparam` and `reset` saved nothing measurable in the comparator.
 - The start-up transients still carry the switched-capacitor load's edges (eight breakpoints a microsecond), which
   are the load the rows name.
 - At ss_cold the operating point of the small-signal benches fails every method from the partial node set and takes
