@@ -110,7 +110,7 @@ run:
 
 | Fault | Row that caught it | Figure under the fault |
 |---|---|---|
-| The copy feeding the trim DAC's unit diode drawn 1.5 um wide in place of 2 um (moves the model's trim step) | trim reach | 5.98 to 6.85 mV against 8 |
+| The copy feeding the trim DAC's unit diode drawn 1.5 um wide in place of 2 um (the model bench at tt fitted a step of 451 uV under it, against 632 uV) | trim reach | 5.98 to 6.85 mV against 8 |
 | The V-I loop's compensation capacitor drawn 31 by 3.1 um in place of 31 by 31 um | V-I loop phase margin | 32.3 to 38.3 deg against 50 |
 | The logic's release state clearing the trial bit in place of the decided one | logic bench | 7,718 failures |
 | An outer Q2 unit of the drawn array made a dummy (signoff/core.toml) | LVS of the drawn core | mismatch |

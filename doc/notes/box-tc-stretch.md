@@ -2,8 +2,8 @@
 
 Once the trim DAC's step stopped drifting with temperature (doc/notes/dac-gm-tracking.md), the box coefficient at
 tt, code 16, sat at 15.17 ppm/C in the CI runs of cbc96eb to dfd0b4f, over the specification's 12 ppm/C stretch at
-typical. The old drifting step had lent the core a falling slope of roughly 12 uV/K at VREF, and the first-cut
-resistor counts had put the zero slope where the two cancelled.
+typical. By the hand estimate in doc/notes/dac-gm-tracking.md, the old drifting step had lent the core a falling slope of
+roughly 12 uV/K at VREF, and the first-cut resistor counts had put the zero slope where the two cancelled.
 
 ## Cause
 

@@ -361,8 +361,8 @@ bench's 10 us run now goes on instead: en falls 60.1 us after reset release, jus
 and the run ends 45 us after en's rise. The start-up's figures are taken from the run up to the pulse. At tt
 (`signoff sim signoff/asstrim.toml startup --corner tt`) the 10 us run took 317 s against 225 s for the start-up and
 244 s for the enable-pulse run in the CI run of bd03dac. Code, settle_us, idd_ua (67.503 uA) and the restart
-(36.189 us) stayed the same, and vrefc_peak_mv and vrefc_error_mv moved by 0.02 and 0.003 mV, because the longer
-run starts ngspice on another first step.
+(36.189 us) stayed the same, and vrefc_peak_mv and vrefc_error_mv moved by 0.02 and 0.003 mV. The longer run gives ngspice another first
+step, which may be the cause; it was not traced.
 
 The comparator's trials were solved at reltol 1e-5. At 1e-4 (`signoff sim signoff/asstrim.toml comparator --corner
 C --samples 0`) every trial at tt, ss_cold and ff_hot decided as at 1e-5, the trials next to the trip read the same
