@@ -43,7 +43,7 @@ The circuit works at every corner with the logic co-simulated, and every locked 
 ff_hot: the transistor rows, the Verilog-A model within 0.73 mV of the extracted core, the logic's bench, and its
 flow with positive slack and no routing violation. The search rounds to the nearest code: every one of the 30 mismatch samples and of the nine
 code-error runs at -4.2, -0.6 and +3.6 mV chose its ideal code, and the spread of VREF after calibration fell from
-4.58 to 2.84 mV. What is still missed is the start-up's settling before the search, and the bow at tt. Every figure below comes from the CI run of 2026-12-26 (`bash .ci/run` on a clean clone of bd03dac,
+4.58 to 2.84 mV. What is still missed is the start-up's settling before the search, and the bow at tt. Every figure below comes from the CI run of 2026-12-26 (`bash .ci/run` on a clean clone of 9faa2f2,
 last line SIGNOFF OPEN) on the extracted core with the other blocks as schematics, unless its row names the model,
 the Icarus bench or the OpenROAD flow. doc/datasheet.md gives the same rows with their plots. The
 list of what is still open, with the figure of each miss, is signoff/pending, and the crossings of the ranges are in
@@ -51,7 +51,7 @@ doc/crossings.md.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1478 V | 1.1457 V | 1.1492 V | met |
+| VREF once ready (10 us ramp) | 1.10 to 1.30 V | 1.1477 V | 1.1457 V | 1.1492 V | met |
 | Settling from the ramp's end, 10 and 100 us ramps | 40 us | 36.04 us | 36.04 us | 36.04 us | met |
 | Supply current once ready | 70 uA | 67.5 uA | | | met |
 | Box coefficient after calibration | 40 ppm/C | 10.39 | 12.07 | 19.93 | met |
@@ -89,7 +89,7 @@ Rows of the project's own, from the design review:
 | Search code error at +8 and -8 mV (start-up runs) | 1 code | +1, 0 | +1, 0 | 0, 0 | met |
 | VG droop in an open phase | 2 mV | -0.88 | -0.82 | -0.85 | met |
 | Peak of VREF_core before the search, 10 and 100 us ramps | 50 mV | 24.2, 24.2 | -18.5, -18.6 | 30.5, 30.5 | met |
-| VREF_core from its final value where the search begins, 10 and 100 us ramps | 1 mV | -1.90, -1.90 | -33.3, -33.3 | -0.29, -0.29 | missed at tt and ss_cold |
+| VREF_core from its final value where the search begins, 10 and 100 us ramps | 1 mV | -1.89, -1.90 | -33.3, -33.3 | -0.29, -0.29 | missed at tt and ss_cold |
 | Start-up with +8 mV forced | 40 us | 36.04 | 36.04 | 36.04 | met |
 | Start-up with -8 mV forced | 40 us | 36.04 | 36.04 | 36.04 | met |
 | Box coefficient with +8 mV forced | 40 ppm/C | 2.80 | 10.96 | 10.97 | met |
@@ -122,12 +122,13 @@ takes a residual slope of about 9 uV/K off VREF: the box coefficient at tt went 
 12 ppm/C stretch, and at ff_hot from 28.03 to 19.93, while VREF fell by about 2.4 mV (doc/notes/box-tc-stretch.md).
 
 The drawn core passes on its own (`signoff run signoff/core.toml` in the same CI run: DRC, LVS, extraction, the
-core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The CI run of bd03dac took 1,157 s of wall time
-on 8 cores, and the benches' own run times add up to 7,916 s (scripts/bench_times.py on the run's bench folders),
-with 69 s more of wall time for the reruns of the three planted faults of signoff/asstrim.toml. The model, flow and
-enable-pulse benches take 193, 71 and 754 s of it. A last CI run on a1eaf1b, which changes only documents, gave
-the same verdicts and figures in 1,393 s of wall time and 9,625 s of bench time, so the same benches spread by about
-a fifth from run to run. The table by bench and what cut it are in doc/notes/ci-bench-time.md.
+core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The CI run of 9faa2f2 took 1,293 s of wall time
+on 8 cores, and the benches' own run times add up to 8,757 s (scripts/bench_times.py on the run's bench folders),
+with 79 s more of wall time for the reruns of the three planted faults of signoff/asstrim.toml. That is over the
+8,000 s aimed at, so the item is on signoff/pending. The same benches gave 7,916 and 9,625 s on bd03dac and
+a1eaf1b, so a run moves by about a fifth with what shares the machine. The benches of the review's items alone took
+7,534 s and 1,079 s on c90da36; the model, the flow and the enable pulse came after. The table by bench and what
+cut it are in doc/notes/ci-bench-time.md.
 
 ## Layout
 

@@ -369,6 +369,11 @@ C --samples 0`) every trial at tt, ss_cold and ff_hot decided as at 1e-5, the tr
 inputs, and the offsets stayed -35.25, -35.4 and -50.75 uV. Only the trials 250 uV from the trip read their inputs
 up to 1.5 uV apart, which does not reach the bracket. The seven trials at tt took 24.8 s against about 30 s.
 
+The CI run of 9faa2f2, with both cuts, took 1,293 s of wall time and 8,757 s of bench time, over the 8,000 s. By
+bench against bd03dac: start-up and enable pulse together 1,697 s against 1,594 s, comparator 1,247 s against 1,316 s,
+and most other benches 5 to 40% longer (noise 266 against 190 s, mismatch 1,513 against 1,228 s), so on this run the
+cuts were lost in the spread between runs. The sum stays on signoff/pending as ci_time.
+
 ## Not done
 
 - A clock that stops after 200 cycles (40 us, the start-up row's limit; ready comes at cycle 180) gave the same
