@@ -125,7 +125,8 @@ The drawn core passes on its own (`signoff run signoff/core.toml` in the same CI
 core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The CI run of 9faa2f2 took 1,293 s of wall time
 on 8 cores, and the benches' own run times add up to 8,757 s (scripts/bench_times.py on the run's bench folders),
 with 79 s more of wall time for the reruns of the three planted faults of signoff/asstrim.toml. That is over the
-8,000 s aimed at, so the item is on signoff/pending. The same benches gave 7,916 and 9,625 s on bd03dac and
+8,000 s aimed at, so the item is on signoff/pending. The last CI run, on abd7fca (documents and the pending list
+only after 9faa2f2), ended the same way in 1,357 s of wall time with 9,258 s of bench time. The same benches gave 7,916 and 9,625 s on bd03dac and
 a1eaf1b, so a run moves by about a fifth with what shares the machine. The benches of the review's items alone took
 7,534 s and 1,079 s on c90da36; the model, the flow and the enable pulse came after. The table by bench and what
 cut it are in doc/notes/ci-bench-time.md.

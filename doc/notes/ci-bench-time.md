@@ -372,7 +372,8 @@ up to 1.5 uV apart, which does not reach the bracket. The seven trials at tt too
 The CI run of 9faa2f2, with both cuts, took 1,293 s of wall time and 8,757 s of bench time, over the 8,000 s. By
 bench against bd03dac: start-up and enable pulse together 1,697 s against 1,594 s, comparator 1,247 s against 1,316 s,
 and most other benches 5 to 40% longer (noise 266 against 190 s, mismatch 1,513 against 1,228 s), so on this run the
-cuts were lost in the spread between runs. The sum stays on signoff/pending as ci_time.
+cuts were lost in the spread between runs. The sum stays on signoff/pending as ci_time. The last CI run, on abd7fca
+(documents and the pending list only), took 1,357 s and 9,258 s.
 
 ## Not done
 
