@@ -43,8 +43,8 @@ The circuit works at every corner with the logic co-simulated, and every locked 
 ff_hot: the transistor rows, the Verilog-A model within 0.73 mV of the extracted core, the logic's bench, and its
 flow with positive slack and no routing violation. The search rounds to the nearest code: every one of the 30 mismatch samples and of the nine
 code-error runs at -4.2, -0.6 and +3.6 mV chose its ideal code, and the spread of VREF after calibration fell from
-4.58 to 2.84 mV. What is still missed is the start-up's settling before the search, the bow at tt, and the sum of the benches' run times in CI. Every figure below comes from the CI run of 2026-12-26 (`bash .ci/run` on a clean clone of 9faa2f2,
-last line SIGNOFF OPEN) on the extracted core with the other blocks as schematics, unless its row names the model,
+4.58 to 2.84 mV. What is still missed is the start-up's settling before the search, the bow at tt, and the sum of the benches' run times in CI. Every figure below comes from the CI run of 2026-12-26 (`bash .ci/run` on a clean clone of abd7fca,
+last line SIGNOFF OPEN, every figure the same as on 9faa2f2) on the extracted core with the other blocks as schematics, unless its row names the model,
 the Icarus bench or the OpenROAD flow. doc/datasheet.md gives the same rows with their plots. The
 list of what is still open, with the figure of each miss, is signoff/pending, and the crossings of the ranges are in
 doc/crossings.md.
