@@ -227,8 +227,9 @@ Review of the drawn-core landing
 --------------------------------
 
 The landing of the corners, mismatch and drawn core was read block by block and its CI repeated on a clean
-clone with an empty HOME. It found five cases, D1 to D5. Figures below are from the CI run of 2026-12-26 on
-cbc96eb, on the extracted core with the other blocks as schematics, unless a row names another run.
+clone with an empty HOME. It found five cases, D1 to D5, and D6 was added later. Figures below are from the CI
+run of 2026-12-26 on cbc96eb, on the extracted core with the other blocks as schematics, unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -289,3 +290,9 @@ cbc96eb, on the extracted core with the other blocks as schematics, unless a row
      - Four recorded rounds (doc/notes/startup-ota-wake.md). Opening the bypass through the search is an option
        still to try.
      - startup_settled, open on signoff/pending.
+   * - D6
+     - ngspice drops the tc1 and tc2 of res_xhigh_po's body. With them restored, the box coefficient fails the
+       specification's 40 ppm/C at every corner.
+     - serious
+     - None yet. The datasheet and README say so.
+     - No project bench.

@@ -203,7 +203,8 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`.
   junction fit (doc/fit.toml) rest on a flat current in Q3 and give 107 ppm/C, so the core keeps its first-cut
   counts (doc/notes/third-junction-current.md).
 - In ngspice the body of res_xhigh_po has no temperature coefficient and no thermal noise. The noise bench adds each
-  body's 4kT/R itself, and in silicon the resistors' coefficient moves the core's and Q3's exponents alike.
+  body's 4kT/R itself. The box coefficient holds for the flat body only, and with the model card's tc1 and tc2
+  restored it fails the specification's 40 ppm/C at every corner.
 - At ss_cold the operating point of the whole analog part can fail every ngspice method from the shared node set,
   and a 6 ms transient takes its place (the `[spice]` setting in signoff/benches.toml). It stops a millivolt or two
   from the true point, so benches check VREF and the filter node and give no figure from a false point. The

@@ -9,9 +9,10 @@ ready. Besides its supply, the IP needs a 5 MHz clock until ready, an enable and
 
 An op-amp-forced PTAT core on pnp_05v5 junctions (1:8 emitter ratio) sets a current through R1, and M3 copies it
 into R2 and Q_out to form VREF_core. A small V-I loop forces VREF_core across a res_xhigh_po resistor (RF), and M4
-feeds a copy of that current to a third junction, Q3, so its current is nearly flat with temperature. Its drop is differenced against Q1 through the two
-R3 resistors, which removes part of the bow that a plain bandgap leaves. R_filt (20.6 MOhm) and C_filt (30 pF)
-filter VREF_core, and a unity-gain buffer with C_out (19.7 pF) on its output drives vref from the filtered node.
+feeds a copy of that current to a third junction, Q3, so its current is nearly flat with temperature in simulation
+(see Simulation caveats). Its drop is differenced against Q1 through the two R3 resistors, which removes part of the
+bow that a plain bandgap leaves. R_filt (20.6 MOhm) and C_filt (30 pF) filter VREF_core, and a unity-gain buffer with
+C_out (19.7 pF) on its output drives vref from the filtered node.
 
 The core's OTA carries its own offset to VREF with a gain of about 15, so we trim it. A 5-bit current DAC in the OTA's
 first stage is set by a successive approximation in the calibration logic, which is decided by a StrongARM latch
@@ -188,7 +189,9 @@ printed.
 ![VREF against temperature](vref-temperature.png)
 
 VREF is swept from -40 to 85 C in 5 K steps with the searched code held (code 16 at all three corners). The box
-coefficients are 10.39, 12.07 and 19.93 ppm/C, and the bow left after the best straight line at tt is 1.23 mV.
+coefficients are 10.39, 12.07 and 19.93 ppm/C, and the bow left after the best straight line at tt is 1.23 mV. These
+figures are for ngspice's flat res_xhigh_po body, and they do not hold with the resistors' own temperature coefficient
+(see Simulation caveats).
 
 ![VREF of 30 mismatch samples](mismatch.png)
 
@@ -209,11 +212,17 @@ between 700 and 900 kHz.
 ## Simulation caveats
 
 The body of res_xhigh_po has no temperature coefficient in ngspice (20.627 kOhm at -40 and at 27 C, 20.619 kOhm at
-85 C for the 2 by 20 um unit). The current that VREF_core drives through RF into Q3 is therefore flat in
-simulation, and its temperature exponent is near 0. In silicon the resistors' coefficient moves the core's current
-exponent and Q3's alike. Their difference holds, but the weights were solved for the simulated exponents, so the bow
-and the box coefficient of silicon will differ from the figures here. The two-temperature trim of the curvature
-weight is meant to close that gap and is not built.
+85 C for the 2 by 20 um unit). The PDK's model card gives the body a tc1 and a tc2, but ngspice reads the body as a
+behavioural source and drops them. The current that VREF_core drives through RF into Q3 is therefore flat in
+simulation, and its temperature exponent is near 0. Every figure over temperature in this datasheet is for that flat
+body.
+
+With the card's tc1 and tc2 restored to the bodies, the box coefficient fails the specification's 40 ppm/C at every
+corner. Every junction current in the core and in Q3's branch is set by a voltage across res_xhigh_po, so each then
+follows 1/R(T). Each junction drop gains a term of first order in temperature, and the PTAT weight, which was solved
+with flat resistors, does not cancel it, so VREF's slope moves. The supply currents at ss_cold and ff_hot move with
+the resistors as well. The two-temperature production trim of the curvature weight is not built, and no run here
+shows whether it would take that slope out. No bench of the project runs with the coefficient restored.
 
 The body of res_xhigh_po also makes no noise in ngspice's .noise. The noise bench adds each body's 4kT/R through its
 own transfer to vref, so the figures include the resistors' thermal noise (R_filt gives 14.9 nV/rtHz of the 45.7 at
