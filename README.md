@@ -202,7 +202,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME`, and the sky130A kit under `$PDK_ROOT`.
   counts (doc/notes/third-junction-current.md).
 - In ngspice the body of res_xhigh_po has no temperature coefficient and no thermal noise. The noise bench adds each
   body's 4kT/R itself. The box coefficient holds for the flat body only, and with the model card's tc1 and tc2
-  restored it fails the specification's 40 ppm/C at every corner.
+  restored it fails the specification's 40 ppm/C at every corner (doc/datasheet.md, Simulation caveats).
 - At ss_cold the operating point of the whole analog part can fail every ngspice method from the shared node set,
   and a 6 ms transient takes its place (the `[spice]` setting in signoff/benches.toml). It stops a millivolt or two
   from the true point, so benches check VREF and the filter node and give no figure from a false point. The

@@ -221,7 +221,9 @@ corner. Every junction current in the core and in Q3's branch is set by a voltag
 follows 1/R(T). Each junction drop gains a term of first order in temperature, and the PTAT weight, which was solved
 with flat resistors, does not cancel it, so VREF's slope moves. The supply currents at ss_cold and ff_hot move with
 the resistors as well. The two-temperature production trim of the curvature weight is not built, and no run here
-shows whether it would take that slope out. No bench of the project runs with the coefficient restored.
+shows whether it would take that slope out. No bench of the project runs with the coefficient restored. The failure
+was seen in a run outside them, with each body replaced by a plain resistor that keeps the card's tc1, tc2 and other
+terms, and the cause given here is a hand estimate.
 
 The body of res_xhigh_po also makes no noise in ngspice's .noise. The noise bench adds each body's 4kT/R through its
 own transfer to vref, so the figures include the resistors' thermal noise (R_filt gives 14.9 nV/rtHz of the 45.7 at
