@@ -122,12 +122,13 @@ takes a residual slope of about 9 uV/K off VREF: the box coefficient at tt went 
 12 ppm/C stretch, and at ff_hot from 28.03 to 19.93, while VREF fell by about 2.4 mV (doc/notes/box-tc-stretch.md).
 
 The drawn core passes on its own (`signoff run signoff/core.toml` in the same CI run: DRC, LVS, extraction, the
-core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The last CI run, on 532bc1c (documents only
-after abd7fca), took 985 s of wall time on 8 cores, and the benches' own run times add up to 6,619 s
-(scripts/bench_times.py on the run's bench folders), under the 8,000 s aimed at. The same benches gave 8,757 and
-9,258 s on 9faa2f2 and abd7fca, so the sum moves by more than a third from run to run, and what moved it was not
-traced. Before the enable pulse moved onto the start-up run and the comparator's trials went to reltol 1e-4, the
-benches gave 7,916 and 9,625 s on bd03dac and a1eaf1b. The table by bench and what cut it are in doc/notes/ci-bench-time.md.
+core_vrefc row and the planted layout fault, last line SIGNOFF PASS). The last CI run, on a060d8c (documents and the
+pending list only after abd7fca), took 1,058 s of wall time on 8 cores, and the benches' own run times add up to
+6,797 s (scripts/bench_times.py on the run's bench folders), under the 8,000 s aimed at. The run before it, on
+532bc1c, took 985 s and 6,619 s. The same benches gave 8,757 and 9,258 s on 9faa2f2 and abd7fca, so the sum moves by
+more than a third from run to run, and what moved it was not traced. Before the enable pulse moved onto the start-up
+run and the comparator's trials went to reltol 1e-4, the benches gave 7,916 and 9,625 s on bd03dac and a1eaf1b. The
+table by bench and what cut it are in doc/notes/ci-bench-time.md.
 
 ## Layout
 

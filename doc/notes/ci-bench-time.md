@@ -370,12 +370,13 @@ inputs, and the offsets stayed -35.25, -35.4 and -50.75 uV. Only the trials 250 
 up to 1.5 uV apart, which does not reach the bracket. The seven trials at tt took 24.8 s against about 30 s.
 
 The CI run of 9faa2f2, with both cuts, took 1,293 s of wall time and 8,757 s of bench time, over the 8,000 s. By
-bench against bd03dac: start-up and enable pulse together 1,697 s against 1,594 s, comparator 1,247 s against 1,316 s,
-and most other benches 5 to 40% longer (noise 266 against 190 s, mismatch 1,513 against 1,228 s), so on this run the
-cuts were lost in the spread between runs. The CI run of abd7fca (documents and the pending list only) took 1,357 s
-and 9,258 s, and the run of 532bc1c (documents only) took 985 s of wall time and 6,619 s of bench time, under the
-8,000 s. The sum therefore moves by more than a third between runs of the same benches, and what moved it was not
-traced. In the run of 532bc1c the ss_cold fallback still took 47.6 s in buffer_loop's held16 run.
+bench against bd03dac: start-up and enable pulse together 1,697 s against 1,594 s, comparator 1,247 s against 1,316
+s, and most other benches 5 to 40% longer (noise 266 against 190 s, mismatch 1,513 against 1,228 s), so on this run
+the cuts were lost in the spread between runs. The CI run of abd7fca (documents and the pending list only) took 1,357
+s and 9,258 s, and the run of 532bc1c (documents only) took 985 s of wall time and 6,619 s of bench time, under the
+8,000 s. The run of a060d8c (the pending list only) took 1,058 s and 6,797 s. The sum therefore moves by more than a
+third between runs of the same benches, and what moved it was not traced. In the run of 532bc1c the ss_cold fallback
+still took 47.6 s in buffer_loop's held16 run.
 
 ## Not done
 
